@@ -1,0 +1,42 @@
+* Held-value record for the sampled benches
+* record_set 0: samplers without capture, 1: whole front end, 2: channel 0 alone
+
+.control
+* Start from zero with uic, because the dynamic logic has no operating point
+tran 5p $&stop_time 0 50p uic
+linearize
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+
+* Name the records
+let master = v(clk)
+let hold0 = v(hold0p) - v(hold0n)
+if record_set = 2
+  let track0 = v(xdut.track0)
+  wrdata wave.txt master hold0 track0
+else
+  let hold1 = v(hold1p) - v(hold1n)
+  let holdr = v(xdut.xcore.holdrp) - v(xdut.xcore.holdrn)
+  let track0 = v(xdut.xcore.track0)
+  let track1 = v(xdut.xcore.track1)
+  let trackr = v(xdut.xcore.trackr)
+end
+
+* Write the held values, and the frame word where the bench has one
+if record_set = 0
+  wrdata wave.txt master hold0 hold1 holdr track0 track1 trackr
+end
+if record_set = 1
+  let frame = v(frame)
+  let word0 = v(w0)
+  let word1 = v(w1)
+  let word2 = v(w2)
+  let word3 = v(w3)
+  let word4 = v(w4)
+  let word5 = v(w5)
+  let word6 = v(w6)
+  let word7 = v(w7)
+  wrdata wave.txt master hold0 hold1 holdr track0 track1 trackr frame word0 word1 word2 word3 word4 word5 word6 word7
+end
+.endc

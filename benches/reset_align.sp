@@ -1,0 +1,255 @@
+Reset alignment of the phase generator
+
+.include spice/phase_gen.spice
+
+.param per=1.25n
+.param release_time=0.54n
+.param div2_q={vdd} div2_qb=0
+.param div3_p0=0 div3_p1={vdd} div3_p2={vdd}
+.param free2_q=0 free2_qb=0
+.param free3_p0=0 free3_p1=0 free3_p2=0
+.csparam vsup={vdd}
+.csparam per={per}
+.options method=gear reltol=1e-3
+
+* Supplies
+vbench vb 0 {vdd}
+vdut vd 0 {vdd}
+
+* Master clock through two inverters
+vclk clk_src 0 pulse(0 {vdd} 0.5n 30p 30p {per/2-30p} {per})
+xclka clk_src clk_mid vb 0 drive_small
+xclkb clk_mid clk vb 0 drive_large
+.ic v(clk_mid)={vdd} v(clk)=0
+
+* Reset, released at one of eight phases of the period that starts at edge 0
+vrst rst_src 0 pwl(0 {vdd} {release_time} {vdd} {release_time+30p} 0)
+xrst rst_src rst_n vb 0 drive_small
+
+* Decisions, a new random bit 0.6 ns after every master edge
+vdec0 dec0_src 0 pwl(
++ 0 {vdd} 1.14n {vdd} 1.17n 0 4.89n 0 4.92n {vdd} 7.39n {vdd}
++ 7.42n 0 8.64n 0 8.67n {vdd} 11.14n {vdd} 11.17n 0 13.64n 0
++ 13.67n {vdd})
+vdec1 dec1_src 0 pwl(
++ 0 {vdd} 2.39n {vdd} 2.42n 0 4.89n 0 4.92n {vdd} 14.89n {vdd}
++ 14.92n 0)
+vdecr decr_src 0 pwl(
++ 0 {vdd} 1.14n {vdd} 1.17n 0 3.64n 0 3.67n {vdd} 6.14n {vdd}
++ 6.17n 0 8.64n 0 8.67n {vdd} 11.14n {vdd} 11.17n 0 14.89n 0
++ 14.92n {vdd})
+xdec0 dec0_src dec0 vb 0 drive_small
+xdec1 dec1_src dec1 vb 0 drive_small
+xdecr decr_src decr vb 0 drive_small
+
+xpg clk rst_n dec0 dec1 decr ph0 ph1 phr phd1 phd2
++ word7 word6 word5 word4 word3 word2 word1 word0 clk_frame vd 0 phase_gen
+
+* Retime flop inputs and frame clock input, estimates
+cret0 ph0 0 3f
+cret1 ph1 0 3f
+cretr phr 0 3f
+cretd1 phd1 0 3f
+cretd2 phd2 0 3f
+cframe clk_frame 0 5f
+
+* Divider start state, with the synchronizer holding reset
+.ic v(xpg.xdiv2.fq_s3)={div2_qb} v(xpg.xdiv2.fqb_s3)={div2_q}
+.ic v(xpg.xdiv2.fq_s2)={vdd} v(xpg.xdiv2.fqb_s2)={vdd}
+.ic v(xpg.xdiv3.f0_s3)={div3_p0} v(xpg.xdiv3.f1_s3)={div3_p1} v(xpg.xdiv3.f2_s3)={div3_p2}
+.ic v(xpg.xdiv3.f0_s2)={vdd} v(xpg.xdiv3.f1_s2)={vdd} v(xpg.xdiv3.f2_s2)={vdd}
+.ic v(xpg.xcapture.sa_s3)={vdd} v(xpg.xcapture.sb_s3)={vdd}
+.ic v(xpg.xcapture.sa_s2)={vdd} v(xpg.xcapture.sb_s2)={vdd}
+
+* Free-running dividers from any flop state, reset low
+xclkc clk_mid clk_free vb 0 drive_large
+.ic v(clk_free)=0
+xfree2 clk_free 0 q_free qb_free vd 0 tspc_div2
+xfree3 clk_free 0 p0_free p1_free p2_free vd 0 tspc_div3
+cfree2q q_free 0 18f
+cfree2qb qb_free 0 18f
+cfree3p0 p0_free 0 18f
+cfree3p1 p1_free 0 18f
+cfree3p2 p2_free 0 18f
+.ic v(xfree2.fq_s3)={free2_q} v(xfree2.fqb_s3)={free2_qb}
+.ic v(xfree2.fq_s2)={vdd} v(xfree2.fqb_s2)={vdd}
+.ic v(xfree3.f0_s3)={free3_p0} v(xfree3.f1_s3)={free3_p1} v(xfree3.f2_s3)={free3_p2}
+.ic v(xfree3.f0_s2)={vdd} v(xfree3.f1_s2)={vdd} v(xfree3.f2_s2)={vdd}
+
+* Bench drivers
+.subckt drive_small a y vdd vss
+xp y a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+xn y a vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+.ends
+
+.subckt drive_large a y vdd vss
+xp y a vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 m=1
+xn y a vss vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1
+.ends
+
+.control
+save clk ph0 ph1 phr phd1 phd2 clk_frame dec0 dec1 decr
+save word0 word1 word2 word3 word4 word5 word6 word7
+save q_free qb_free p0_free p1_free p2_free
+let half = vsup/2
+let step = 5e-12
+
+* Read a net's bit 250 ps before the edge that ends its period
+let bit_offset = per - 250e-12
+
+* Capture edge of each word bit after its frame's slot 0
+let slot = vector(8)
+let slot[0] = 2
+let slot[1] = 3
+let slot[2] = 4
+let slot[3] = 5
+let slot[4] = 6
+let slot[5] = 7
+let slot[6] = 3
+let slot[7] = 5
+
+echo "case,phase,div2_state,div3_state,first_coincidence,phase_errors,word_errors,result,free_state,free_errors" > reset_align.csv
+let failures = 0
+let startup_failures = 0
+let case = 0
+while case lt 48
+  let phase = floor(case/6)
+  let state = case % 6
+  let q_state = state % 2
+  let r_state = state % 3
+  let free_state = case % 32
+
+  * Set the release phase and the start states
+  let value = 0.54e-9 + phase*per/8
+  alterparam release_time=$&value
+  let value = vsup*q_state
+  alterparam div2_q=$&value
+  let value = vsup*(1 - q_state)
+  alterparam div2_qb=$&value
+  let value = vsup*(r_state ne 0)
+  alterparam div3_p0=$&value
+  let value = vsup*(r_state ne 1)
+  alterparam div3_p1=$&value
+  let value = vsup*(r_state ne 2)
+  alterparam div3_p2=$&value
+  let value = vsup*(free_state % 2)
+  alterparam free2_q=$&value
+  let value = vsup*(floor(free_state/2) % 2)
+  alterparam free2_qb=$&value
+  let value = vsup*(floor(free_state/4) % 2)
+  alterparam free3_p0=$&value
+  let value = vsup*(floor(free_state/8) % 2)
+  alterparam free3_p1=$&value
+  let value = vsup*(floor(free_state/16) % 2)
+  alterparam free3_p2=$&value
+  reset
+
+  tran 5p 13.2n 0 100p uic
+  linearize
+  meas tran tclk0 when v(clk)=$&half rise=1 td=0.2n
+
+  * Find the first period in which ph0 and phr are both high
+  let first = 0
+  let edge = 9
+  while edge ge 3
+    let idx = floor((tclk0 + edge*per + bit_offset)/step + 0.5)
+    let both = (v(ph0)[idx] gt half) and (v(phr)[idx] gt half)
+    if both
+      let first = edge
+    end
+    let edge = edge - 1
+  end
+
+  * Check every phase and the frame clock from edge 3 to edge 9
+  let phase_errors = 0
+  if first eq 0
+    let phase_errors = 1
+  end
+  let edge = 3
+  while edge le 9
+    let idx = floor((tclk0 + edge*per + bit_offset)/step + 0.5)
+    let m = (edge - first + 10) % 6
+    let e0 = (m % 2) eq 0
+    let er = (m % 3) eq 1
+    let e1 = (m % 3) eq 2
+    let e2 = (m % 3) eq 0
+    let ef = (m eq 5) or (m le 1)
+    let got0 = v(ph0)[idx] gt half
+    let got1 = v(ph1)[idx] gt half
+    let gotr = v(phr)[idx] gt half
+    let gotd1 = v(phd1)[idx] gt half
+    let gotd2 = v(phd2)[idx] gt half
+    let gotf = v(clk_frame)[idx] gt half
+    let bad = (got0 ne e0) + (got1 eq e0) + (gotr ne er) + (gotd1 ne e1) + (gotd2 ne e2) + (gotf ne ef)
+    let phase_errors = phase_errors + bad
+    let edge = edge + 1
+  end
+
+  * Compare the word, once loaded, with the decisions at its capture edges
+  let word_errors = 8
+  if (first ge 4) and (first le 5)
+    let n0 = first - 4
+    let expected = vector(8)
+    let b = 0
+    while b lt 8
+      let slot_b = slot[b]
+      let idx = floor((tclk0 + (n0 + slot_b)*per)/step + 0.5)
+      if (b eq 6) or (b eq 7)
+        let expected[$&b] = v(decr)[idx] gt half
+      else
+        if (b % 2) eq 0
+          let expected[$&b] = v(dec0)[idx] gt half
+        else
+          let expected[$&b] = v(dec1)[idx] gt half
+        end
+      end
+      let b = b + 1
+    end
+    let idx = floor((tclk0 + (first + 4)*per + bit_offset)/step + 0.5)
+    let got = vector(8)
+    let got[0] = v(word0)[idx] gt half
+    let got[1] = v(word1)[idx] gt half
+    let got[2] = v(word2)[idx] gt half
+    let got[3] = v(word3)[idx] gt half
+    let got[4] = v(word4)[idx] gt half
+    let got[5] = v(word5)[idx] gt half
+    let got[6] = v(word6)[idx] gt half
+    let got[7] = v(word7)[idx] gt half
+    let word_errors = 8*mean(got ne expected)
+  end
+
+  * Check that the free-running dividers settle into their cycles
+  let free_errors = 0
+  let edge = 3
+  while edge le 8
+    let idx = floor((tclk0 + edge*per + bit_offset)/step + 0.5)
+    let idx_next = idx + floor(per/step + 0.5)
+    let q_now = v(q_free)[idx] gt half
+    let q_next = v(q_free)[idx_next] gt half
+    let qb_now = v(qb_free)[idx] gt half
+    let a0 = v(p0_free)[idx] gt half
+    let a1 = v(p1_free)[idx] gt half
+    let a2 = v(p2_free)[idx] gt half
+    let b0 = v(p0_free)[idx_next] gt half
+    let b1 = v(p1_free)[idx_next] gt half
+    let b2 = v(p2_free)[idx_next] gt half
+    let free_errors = free_errors + (q_now eq qb_now) + (q_now eq q_next)
+    let free_errors = free_errors + ((a0 + a1 + a2) ne 1) + (b1 ne a0) + (b2 ne a1) + (b0 ne a2)
+    let edge = edge + 1
+  end
+
+  let result = (phase_errors eq 0) and (word_errors eq 0)
+  let failures = failures + (1 - result)
+  let startup_failures = startup_failures + (free_errors gt 0)
+  echo "$&case,$&phase,$&q_state,$&r_state,$&first,$&phase_errors,$&word_errors,$&result,$&free_state,$&free_errors" >> reset_align.csv
+  destroy all
+  let case = case + 1
+end
+
+echo "alignment_failures = $&failures"
+echo "alignment_cases = 48"
+echo "startup_failures = $&startup_failures"
+echo "startup_cases = 48"
+.endc
+
+.end

@@ -1,0 +1,74 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, against the specification only. Each finding below is a case that breaks the plan as first written, the fix that was folded into it, and the bench or run that now covers it. A run marked pending has not been built yet and stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At ss, 1.08 V, a strobe taken from the master clock fires before the sampling switch opens, so comparators decide on a tracking node and the disagreement count loses its dependence on the code.
+     - Blocks residual_skew
+     - Each strobe is taken from its own switch driver after the hold edge, plus a fixed delay.
+     - Pending: the strobe interval row at slow and fast, channel 1 at codes 0 and 63.
+   * - R2
+     - A frame clock edge every 7.5 ns sees only 3 of the 8 decisions and no coincident pair.
+     - Blocks residual_skew
+     - decision_capture takes every decision before its comparator's next strobe and presents a frame word stable for a whole frame.
+     - top bench, row capture_errors: every word bit against the sign of its held value, misses listed.
+   * - R3
+     - A reset released inside an edge's recovery window, or dividers started in another state, slip the divide-by-two against the divide-by-three, so the reference is paired with a channel 1.25 ns away.
+     - Blocks residual_skew and image
+     - One mod-6 state from a synchronized reset sets every phase, strobe and the frame clock.
+     - reset_align bench, row reset_alignment: eight release phases and every divider start state.
+   * - R4
+     - Dummies without comparator and sub-ADC loads, or opening before their channel, move the channel instant between n mod 6 classes by up to 2.5 ps.
+     - Degrades function and skew rows
+     - Every hold node carries 200 fF, a comparator and a 50 fF sub-ADC load; dummy paths get a fixed extra delay beyond the code range plus three sigma.
+     - top bench, row class_spread: one delay fitted per n mod 6 class.
+   * - R5
+     - kT/C plus 0.25 mV of comparator noise gives 0.32 to 0.37 mV of channel noise, above the 0.30 mV the calibration needs.
+     - Degrades residual_skew
+     - Comparator input-referred noise at most 0.16 mV rms at tt and 0.18 mV at fast.
+     - Pending: comparator .noise estimate at every corner.
+   * - R6
+     - The comparator's input pair draws charge from the hold node at the strobe, which a read before the strobe hides.
+     - Degrades function rows
+     - Held values are read 100 ps before the hold ends.
+     - top bench reads there (himtrim.waves).
+   * - R7
+     - Plain sign-stepping puts 9 to 15% of seeds above 1.5 ps of residual skew in 2^24 samples.
+     - Blocks residual_skew
+     - Both channels dither at once, an acquisition scan at every fourth code, growing blocks, channel noise at most 0.30 mV.
+     - Pending: calibration bench on the model.
+   * - R8
+     - A 5 mV offset difference between channel and reference flattens the disagreement minimum over the whole delay range, and long blocks cannot walk the trim off a 7 mV offset in time.
+     - Blocks residual_skew
+     - Offset loops acquire with short blocks; the fine skew search waits for two trim reversals on both loops.
+     - Pending: calibration bench with seeds near three sigma of offset.
+   * - R9
+     - Plain switched capacitors spread 2.35 in step between ff, 1.32 V, 0 C and ss, 1.08 V, 105 C against 2.33 allowed, and the 31 to 32 carry sits at mid-code.
+     - Blocks delay rows
+     - A compressive capacitor element, aiming at a step ratio of 1.8 or less, with every weight built from identical units.
+     - delay_line bench at every corner at 0 C and 105 C.
+   * - R10
+     - A 1.5 ps random plus 1.5 ps systematic skew met at tt grows 1.5 times at ss and fails the 6 ps limit over 40 channel draws.
+     - Blocks skew_before_calibration
+     - Meet the split at ss, which is 1.0 ps each at tt.
+     - clock_skew bench, 20 mismatch samples at every corner.
+   * - R11
+     - An idle link makes every dither decision a coin flip, and the codes random-walk about 18 codes rms in a second.
+     - Degrades image in a normal mode
+     - The skew loops freeze while a block's disagreement rate exceeds 0.25.
+     - Pending: model run of noise, idle, then noise.
+   * - R12
+     - A 4 GHz bandwidth target is not reachable with 80 ohm and 500 fF, and the two mismatch benches take 168 of 200 CPU minutes.
+     - Minor
+     - A 3.5 GHz target; the calibration and skew benches are kept near 2 and 0.8 minutes a run.
+     - Pending: timed CI run of the whole specification.

@@ -1,0 +1,1 @@
+"""Himtrim measurement code"""

@@ -1,0 +1,128 @@
+"""Bench figures from run data"""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from himtrim import waves
+from himtrim.measure import MeasureError, delay_line_figures, offset_trim_figures, read_table, sfdr_db, worst
+
+TONE_HZ = 390.625e6
+TONE_AMPLITUDE = 0.3
+
+
+def emit(name, value):
+    print(waves.summary_line(name, value), flush=True)
+
+
+def run_folder(arguments):
+    folder = arguments.dir or os.environ.get("SIGNOFF_DIR") or "."
+    return Path(folder)
+
+
+# Code sweeps
+
+def post_delay_line(arguments):
+    table = read_table(run_folder(arguments) / "delay.csv", ["channel", "code", "delay_ps"])
+    for name, value in delay_line_figures(table).items():
+        emit(name, value)
+
+
+def post_offset_trim(arguments):
+    table = read_table(run_folder(arguments) / "trim.csv", ["code", "offset_mv"])
+    figures = offset_trim_figures(table)
+    for name in ("span_below_mv", "span_above_mv", "step_max_mv"):
+        emit(name, figures[name])
+
+
+# Sampled front-end runs
+
+def sampled(arguments, samplers=waves.SAMPLERS):
+    data = waves.read_waves(run_folder(arguments) / "wave.txt")
+    level = arguments.vdd / 2
+    records = {sampler: waves.samples(data, sampler, level, arguments.settle) for sampler in samplers}
+    fits = {sampler: waves.fit_sampler(records[sampler], arguments.tone, TONE_AMPLITUDE, arguments.count if sampler != "r" else None)
+            for sampler in samplers}
+    return data, level, records, fits
+
+
+def channel_skews(fits, tone=TONE_HZ):
+    return {channel: waves.wrap_delay(fits[channel]["delay"] - fits["r"]["delay"], tone) for channel in ("0", "1")}
+
+
+def post_top(arguments):
+    data, level, records, fits = sampled(arguments)
+    errors = {channel: float(np.max(np.abs(fits[channel]["error"]))) * 1e3 for channel in ("0", "1")}
+    for channel in ("0", "1"):
+        fit = fits[channel]
+        print(f"channel {channel}: {fit['error'].size} samples, gain {fit['gain']:.5f}, "
+              f"delay {fit['delay'] * 1e12:.2f} ps, offset {fit['offset'] * 1e3:.3f} mV, worst error {errors[channel]:.3f} mV")
+    emit("fit_error_mv", worst(errors, "max")[1])
+
+    skews = channel_skews(fits, arguments.tone)
+    emit("channel0_minus_reference_ps", skews["0"] * 1e12)
+    emit("channel1_minus_reference_ps", skews["1"] * 1e12)
+
+    spreads = {}
+    for channel in ("0", "1"):
+        spread, delays = waves.class_spread(fits[channel]["record"], arguments.tone, TONE_AMPLITUDE)
+        spreads[channel] = spread * 1e12
+        listing = ", ".join(f"{group}: {delay * 1e12:.2f}" for group, delay in delays.items())
+        print(f"channel {channel} fitted delay by n mod 6 (ps): {listing}")
+    emit("class_spread_ps", worst(spreads, "max")[1])
+
+    latency, checked, misses = waves.decision_misses(data, records, level, arguments.settle)
+    print(f"frame word: {checked} bits checked, latency {latency} frames")
+    for read, bit, sampler, edge, held in misses:
+        print(f"listed miss: word[{bit}] read at {read * 1e9:.3f} ns, sampler {sampler}, edge {edge}, held {held * 1e3:+.3f} mV")
+    emit("capture_checked", checked)
+    emit("capture_misses", len(misses))
+    emit("capture_errors", sum(1 for miss in misses if abs(miss[4]) > arguments.clear_mv * 1e-3))
+
+
+def post_sfdr(arguments):
+    _, _, _, fits = sampled(arguments, ("0",))
+    held = fits["0"]["record"]["held"]
+    print(f"channel 0: {held.size} samples, worst error {np.max(np.abs(fits['0']['error'])) * 1e3:.3f} mV")
+    emit("sfdr_db", sfdr_db(held))
+
+
+def post_clock_skew(arguments):
+    _, _, _, fits = sampled(arguments)
+    for channel, skew in channel_skews(fits, arguments.tone).items():
+        print(f"channel {channel} minus reference: {skew * 1e12:.3f} ps")
+        emit("channel_to_reference_ps", skew * 1e12)
+
+
+BENCHES = {
+    "delay_line": post_delay_line,
+    "offset_trim": post_offset_trim,
+    "top": post_top,
+    "sfdr": post_sfdr,
+    "clock_skew": post_clock_skew,
+}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="himtrim.post", description=__doc__)
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR, else the current folder)")
+    parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "1.2")))
+    parser.add_argument("--tone", type=float, default=TONE_HZ, help="input tone in Hz")
+    parser.add_argument("--settle", type=float, default=20e-9, help="seconds skipped at the start")
+    parser.add_argument("--count", type=int, default=None, help="samples a channel is fitted over")
+    parser.add_argument("--clear-mv", type=float, default=1.0, help="held level beyond which a miss is an error")
+    arguments = parser.parse_args(argv)
+    try:
+        BENCHES[arguments.bench](arguments)
+    except MeasureError as error:
+        print(f"error: {arguments.bench}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

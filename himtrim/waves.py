@@ -1,0 +1,191 @@
+"""Sampled-data readout of front-end runs"""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+from himtrim.measure import MeasureError, fit_sine, sfdr_db, worst
+
+PERIOD = 1.25e-9
+READ_BEFORE_HOLD_END = 100e-12
+SAMPLERS = ("0", "1", "r")
+
+
+# Waveform input
+
+def read_waves(path):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: file not found")
+    with path.open() as handle:
+        names = handle.readline().split()
+        if not names or names[0] != "time":
+            raise MeasureError(f"{path}: first line is not a header that starts with time")
+        try:
+            data = np.loadtxt(handle, ndmin=2)
+        except ValueError as error:
+            raise MeasureError(f"{path}: unreadable data: {error}") from None
+    if data.shape[0] < 2 or data.shape[1] != len(names):
+        raise MeasureError(f"{path}: {data.shape[1] if data.size else 0} columns for {len(names)} names")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: data holds a value that is not finite")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise MeasureError(f"{path}: time does not increase")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def need(waves, *names):
+    missing = [name for name in names if name not in waves]
+    if missing:
+        raise MeasureError(f"missing waveform(s) {', '.join(missing)}")
+    return [waves[name] for name in names]
+
+
+# Edges
+
+def crossings(time, value, level, edge):
+    """Times at which value crosses level, rising or falling, by linear interpolation."""
+    if edge not in ("rise", "fall"):
+        raise MeasureError(f"unknown edge {edge!r}")
+    above = value > level
+    if edge == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = value[index], value[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+# Samples of one sampler
+
+def samples(waves, sampler, level, settle):
+    """Held values of one sampler with the master edge that sampled each.
+
+    A sampler holds from a falling edge of its track to the next rising edge. Its
+    sample is read 100 ps before the hold ends and is credited to the last master
+    rising edge before the hold began.
+    """
+    time, master, track, held = need(waves, "time", "master", "track" + sampler, "hold" + sampler)
+    edges = crossings(time, master, level, "rise")
+    if edges.size < 2:
+        raise MeasureError("fewer than two master rising edges")
+    falls = crossings(time, track, level, "fall")
+    rises = crossings(time, track, level, "rise")
+    result = []
+    for start in falls:
+        if start < settle:
+            continue
+        later = rises[rises > start]
+        if later.size == 0:
+            break
+        read = later[0] - READ_BEFORE_HOLD_END
+        if read <= start:
+            raise MeasureError(f"sampler {sampler}: hold at {start:.4e} s is shorter than the read offset")
+        before = np.nonzero(edges < start)[0]
+        if before.size == 0:
+            continue
+        index = int(before[-1])
+        result.append((index, edges[index], float(np.interp(read, time, held))))
+    if not result:
+        raise MeasureError(f"sampler {sampler}: no held values after {settle:.3e} s")
+    index, instant, value = (np.array(column) for column in zip(*result))
+    return {"edge": index.astype(int), "instant": instant, "held": value}
+
+
+def fit_sampler(record, frequency, amplitude, count=None):
+    """Fit one sampler's held values against the source sine."""
+    if count is not None:
+        if record["held"].size < count:
+            raise MeasureError(f"{record['held'].size} samples where {count} are needed")
+        record = {key: values[:count] for key, values in record.items()}
+    fit = fit_sine(record["instant"], record["held"], frequency, amplitude)
+    fit["record"] = record
+    return fit
+
+
+def class_spread(record, frequency, amplitude, classes=6):
+    """Spread of fitted delay between the n mod classes groups of one sampler."""
+    delays = {}
+    for group in sorted(set((record["edge"] % classes).tolist())):
+        rows = record["edge"] % classes == group
+        if np.count_nonzero(rows) < 4:
+            raise MeasureError(f"class {group}: fewer than four samples")
+        delays[group] = fit_sine(record["instant"][rows], record["held"][rows], frequency, amplitude)["delay"]
+    if len(delays) < 2:
+        raise MeasureError("a class spread needs two classes")
+    return max(delays.values()) - min(delays.values()), delays
+
+
+def wrap_delay(delay, frequency):
+    """Fold a delay difference into (-period/2, period/2] of the tone."""
+    period = 1.0 / frequency
+    return (delay + period / 2) % period - period / 2
+
+
+# Decisions in the frame word
+
+def frame_words(waves, level, settle):
+    """Frame words read at the rising edges of clk_frame."""
+    time, frame = need(waves, "time", "frame")
+    bits = need(waves, *[f"word{bit}" for bit in range(8)])
+    reads = crossings(time, frame, level, "rise")
+    reads = reads[reads > settle]
+    words = []
+    for read in reads:
+        words.append([int(np.interp(read, time, bit) > level) for bit in bits])
+    return reads, np.array(words, dtype=int)
+
+
+SLOT_OF_BIT = {0: ("0", 0), 1: ("1", 1), 2: ("0", 2), 3: ("1", 3), 4: ("0", 4), 5: ("1", 5), 6: ("r", 0), 7: ("r", 3)}
+
+
+def decision_misses(waves, records, level, settle, latency_frames=range(0, 6)):
+    """Compare every frame-word bit with the sign of its held value.
+
+    Slot 0 is the master edge on which channel 0 and the reference both sample. The
+    word is read at clk_frame rising edges; the frame it reports is found as the
+    latency, in whole frames, with the fewest disagreements, and that latency is
+    returned with every disagreeing bit.
+    """
+    reads, words = frame_words(waves, level, settle)
+    if words.size == 0:
+        raise MeasureError("no frame words after settling")
+    by_edge = {sampler: dict(zip(record["edge"].tolist(), record["held"].tolist())) for sampler, record in records.items()}
+    coincident = sorted(set(by_edge["0"]) & set(by_edge["r"]))
+    if not coincident:
+        raise MeasureError("channel 0 and the reference never sample on one edge")
+    edges = crossings(*need(waves, "time", "master"), level, "rise")
+    best = None
+    for latency in latency_frames:
+        checked, misses = 0, []
+        for read, word in zip(reads, words):
+            # Slot 0 of the frame that this word reports
+            last = np.nonzero(edges < read)[0]
+            if last.size == 0:
+                continue
+            candidates = [edge for edge in coincident if edge <= last[-1] - 6 * latency - 5]
+            if not candidates:
+                continue
+            slot0 = candidates[-1]
+            for bit, (sampler, slot) in SLOT_OF_BIT.items():
+                held = by_edge[sampler].get(slot0 + slot)
+                if held is None:
+                    continue
+                checked += 1
+                if word[bit] != int(held > 0):
+                    misses.append((float(read), bit, sampler, slot0 + slot, held))
+        if checked and (best is None or len(misses) < len(best[2])):
+            best = (latency, checked, misses)
+    if best is None:
+        raise MeasureError("no frame word could be matched to held values")
+    return best
+
+
+def summary_line(name, value):
+    if not math.isfinite(value):
+        raise MeasureError(f"{name} is not finite")
+    return f"{name} = {value:.6g}"
+

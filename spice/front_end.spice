@@ -1,0 +1,28 @@
+* Himtrim front end
+
+.include spice/sampler_core.spice
+.include spice/phase_gen.spice
+
+.subckt front_end inp inn clk rst_n
++ dcode0[5] dcode0[4] dcode0[3] dcode0[2] dcode0[1] dcode0[0]
++ dcode1[5] dcode1[4] dcode1[3] dcode1[2] dcode1[1] dcode1[0]
++ trim0[6] trim0[5] trim0[4] trim0[3] trim0[2] trim0[1] trim0[0]
++ trim1[6] trim1[5] trim1[4] trim1[3] trim1[2] trim1[1] trim1[0]
++ trimr[6] trimr[5] trimr[4] trimr[3] trimr[2] trimr[1] trimr[0]
++ hold0p hold0n hold1p hold1n clk0 clk1
++ word[7] word[6] word[5] word[4] word[3] word[2] word[1] word[0] clk_frame vdd vss
+
+* Phases and decision capture
+xphase clk rst_n dec0 dec1 decr ph0 ph1 phr phd1 phd2
++ word[7] word[6] word[5] word[4] word[3] word[2] word[1] word[0] clk_frame vdd vss phase_gen
+
+* Samplers, comparators and their clock path
+xcore inp inn clk ph0 ph1 phr phd1 phd2
++ dcode0[5] dcode0[4] dcode0[3] dcode0[2] dcode0[1] dcode0[0]
++ dcode1[5] dcode1[4] dcode1[3] dcode1[2] dcode1[1] dcode1[0]
++ trim0[6] trim0[5] trim0[4] trim0[3] trim0[2] trim0[1] trim0[0]
++ trim1[6] trim1[5] trim1[4] trim1[3] trim1[2] trim1[1] trim1[0]
++ trimr[6] trimr[5] trimr[4] trimr[3] trimr[2] trimr[1] trimr[0]
++ hold0p hold0n hold1p hold1n clk0 clk1 dec0 dec1 decr vdd vss sampler_core
+
+.ends front_end

@@ -1,0 +1,179 @@
+"""Measurement code tests"""
+
+import math
+
+import numpy as np
+import pytest
+
+from himtrim.measure import (
+    MeasureError,
+    delay_line_figures,
+    fit_sine,
+    image_dbc,
+    offset_trim_figures,
+    read_table,
+    sfdr_db,
+    worst,
+)
+
+TONE = 390.625e6
+PERIOD = 1.25e-9
+
+
+# Sine fit
+
+def held_values(gain, delay, offset, count=128, step=2 * PERIOD):
+    times = np.arange(count) * step
+    return times, gain * 0.3 * np.sin(2 * math.pi * TONE * (times + delay)) + offset
+
+
+def test_fit_recovers_gain_delay_offset():
+    times, values = held_values(0.93, 12.5e-12, 4e-3)
+    fit = fit_sine(times, values, TONE, 0.3)
+    assert fit["gain"] == pytest.approx(0.93, rel=1e-9)
+    assert fit["delay"] == pytest.approx(12.5e-12, abs=1e-16)
+    assert fit["offset"] == pytest.approx(4e-3, abs=1e-12)
+    assert np.max(np.abs(fit["error"])) < 1e-12
+
+
+def test_fit_delay_sign_follows_late_sampling():
+    times, values = held_values(1.0, -7e-12, 0.0)
+    assert fit_sine(times, values, TONE, 0.3)["delay"] == pytest.approx(-7e-12, abs=1e-16)
+
+
+def test_fit_error_is_referred_to_input():
+    times, values = held_values(0.5, 0.0, 0.0)
+    values[10] += 1e-3
+    fit = fit_sine(times, values, TONE, 0.3)
+    # A 1 mV step on a gain of 0.5 reads near 2 mV at the input
+    assert np.max(np.abs(fit["error"])) == pytest.approx(2e-3, rel=0.05)
+
+
+def test_fit_refuses_too_few_samples():
+    with pytest.raises(MeasureError):
+        fit_sine([0, 1e-9], [0, 0.1], TONE, 0.3)
+
+
+# Spectrum
+
+def test_sfdr_of_known_harmonic():
+    count = 128
+    phase = 2 * math.pi * 3 * np.arange(count) / count
+    signal = np.sin(phase) + 10 ** (-60 / 20) * np.sin(3 * phase)
+    assert sfdr_db(signal) == pytest.approx(60.0, abs=0.01)
+
+
+def test_sfdr_picks_largest_spur():
+    count = 128
+    phase = 2 * math.pi * 5 * np.arange(count) / count
+    signal = np.sin(phase) + 10 ** (-70 / 20) * np.sin(2 * phase) + 10 ** (-55 / 20) * np.sin(3 * phase)
+    assert sfdr_db(signal) == pytest.approx(55.0, abs=0.01)
+
+
+def test_image_of_known_skew():
+    count, carrier = 256, 125
+    skew = 1e-12
+    instants = np.arange(count) * PERIOD + np.where(np.arange(count) % 2, skew, 0.0)
+    signal = np.sin(2 * math.pi * TONE * instants)
+    # Small-skew image: (pi fin skew) relative to the carrier
+    expected = 20 * math.log10(math.pi * TONE * skew)
+    assert image_dbc(signal, carrier) == pytest.approx(expected, abs=0.1)
+
+
+# Worst-case picking
+
+@pytest.mark.parametrize("items", [[("a", 3.0), ("b", 5.0)], [("b", 5.0), ("a", 3.0)]])
+def test_worst_max_in_both_orders(items):
+    assert worst(items, "max") == ("b", 5.0)
+
+
+@pytest.mark.parametrize("items", [{"a": -1.0, "b": 2.0}, {"b": 2.0, "a": -1.0}])
+def test_worst_min_in_both_orders(items):
+    assert worst(items, "min") == ("a", -1.0)
+
+
+def test_worst_refuses_empty_and_nan():
+    with pytest.raises(MeasureError):
+        worst([], "max")
+    with pytest.raises(MeasureError):
+        worst({"a": float("nan")}, "max")
+
+
+# Code sweeps
+
+def delay_table(steps0, steps1):
+    rows = {"channel": [], "code": [], "delay_ps": []}
+    for channel, steps in ((0, steps0), (1, steps1)):
+        curve = np.concatenate([[100.0], 100.0 + np.cumsum(steps)])
+        rows["channel"] += [channel] * 64
+        rows["code"] += list(range(64))
+        rows["delay_ps"] += curve.tolist()
+    return {name: np.array(values, dtype=float) for name, values in rows.items()}
+
+
+def test_delay_figures_pick_worst_channel_both_orders():
+    narrow = np.full(63, 0.3)
+    wide = np.full(63, 0.5)
+    for first, second in ((narrow, wide), (wide, narrow)):
+        figures = delay_line_figures(delay_table(first, second))
+        assert figures["span_below_ps"] == pytest.approx(32 * 0.3)
+        assert figures["span_above_ps"] == pytest.approx(31 * 0.3)
+        assert figures["step_max_ps"] == pytest.approx(0.5)
+        assert figures["step_min_ps"] == pytest.approx(0.3)
+
+
+def test_delay_figures_see_a_backward_step():
+    steps = np.full(63, 0.4)
+    steps[31] = -0.2
+    figures = delay_line_figures(delay_table(steps, np.full(63, 0.4)))
+    assert figures["step_min_ps"] == pytest.approx(-0.2)
+
+
+def test_delay_figures_refuse_missing_code():
+    table = delay_table(np.full(63, 0.4), np.full(63, 0.4))
+    keep = table["code"] != 17
+    with pytest.raises(MeasureError):
+        delay_line_figures({name: values[keep] for name, values in table.items()})
+
+
+def test_trim_figures_follow_either_direction():
+    for sign in (1.0, -1.0):
+        curve = sign * 0.2 * (np.arange(128) - 64)
+        figures = offset_trim_figures({"code": np.arange(128.0), "offset_mv": curve})
+        assert figures["span_below_mv"] == pytest.approx(12.8)
+        assert figures["span_above_mv"] == pytest.approx(12.6)
+        assert figures["step_max_mv"] == pytest.approx(0.2)
+
+
+def test_trim_figures_see_a_doubled_step():
+    curve = 0.2 * (np.arange(128) - 64.0)
+    curve[65:] += 0.2
+    assert offset_trim_figures({"code": np.arange(128.0), "offset_mv": curve})["step_max_mv"] == pytest.approx(0.4)
+
+
+# Table input
+
+def test_table_missing_file(tmp_path):
+    with pytest.raises(MeasureError, match="not found"):
+        read_table(tmp_path / "absent.csv", ["code"])
+
+
+def test_table_garbled_value(tmp_path):
+    path = tmp_path / "trim.csv"
+    path.write_text("code,offset_mv\n0,1.5\n1,oops\n")
+    with pytest.raises(MeasureError, match="not a number"):
+        read_table(path, ["code", "offset_mv"])
+
+
+def test_table_missing_column(tmp_path):
+    path = tmp_path / "trim.csv"
+    path.write_text("code,offset\n0,1.5\n")
+    with pytest.raises(MeasureError, match="missing column"):
+        read_table(path, ["code", "offset_mv"])
+
+
+def test_table_empty(tmp_path):
+    path = tmp_path / "trim.csv"
+    path.write_text("code,offset_mv\n")
+    with pytest.raises(MeasureError, match="no data"):
+        read_table(path, ["code", "offset_mv"])

@@ -1,0 +1,105 @@
+"""Sampled-data readout tests"""
+
+import math
+
+import numpy as np
+import pytest
+
+from himtrim import post, waves
+from himtrim.measure import MeasureError
+
+TONE = 390.625e6
+PERIOD = 1.25e-9
+STEP = 1e-12
+
+
+def square(time, rises, width, vdd=1.2, edge=20e-12):
+    """Pulses with linear edges that cross vdd/2 exactly at each rise and rise + width."""
+    points_t, points_v = [time[0]], [0.0]
+    for start in rises:
+        points_t += [start - edge / 2, start + edge / 2, start + width - edge / 2, start + width + edge / 2]
+        points_v += [0.0, vdd, vdd, 0.0]
+    points_t.append(time[-1])
+    points_v.append(0.0)
+    return np.interp(time, points_t, points_v)
+
+
+def synthetic_run(delays, count=40, vdd=1.2):
+    """Front-end waveforms: ideal samplers that close at master edge plus their delay."""
+    time = np.arange(0, (count + 2) * PERIOD, STEP)
+    master = square(time, np.arange(count + 2) * PERIOD, PERIOD / 2, vdd)
+    source = lambda t: 0.3 * np.sin(2 * math.pi * TONE * t)
+    data = {"time": time, "master": master}
+    for sampler, modulus, phase in (("0", 2, 0), ("1", 2, 1), ("r", 3, 0)):
+        closes = np.array([n * PERIOD + delays[sampler] for n in range(1, count + 1) if n % modulus == phase])
+        track = square(time, closes - 0.7e-9, 0.7e-9, vdd)
+        held = source(time)
+        for close in closes:
+            hold = (time >= close) & (time < close + modulus * PERIOD - 0.7e-9)
+            held[hold] = source(close)
+        data["track" + sampler] = track
+        data["hold" + sampler] = held
+    return data
+
+
+def write_wave(path, data):
+    names = list(data)
+    with path.open("w") as handle:
+        handle.write(" ".join(names) + "\n")
+        np.savetxt(handle, np.column_stack([data[name] for name in names]), fmt="%.9e")
+
+
+def test_crossings_rise_and_fall():
+    time = np.linspace(0, 4e-9, 4001)
+    value = square(time, [1e-9], 2e-9)
+    assert waves.crossings(time, value, 0.6, "rise") == pytest.approx([1e-9], abs=1e-15)
+    assert waves.crossings(time, value, 0.6, "fall") == pytest.approx([3e-9], abs=1e-15)
+    assert waves.crossings(time, value, 0.6, "rise")[0] != pytest.approx(3e-9, abs=1e-12)
+
+
+def test_samples_find_edges_and_delay():
+    data = synthetic_run({"0": 150e-12, "1": 162e-12, "r": 155e-12})
+    fits = {}
+    for sampler in waves.SAMPLERS:
+        record = waves.samples(data, sampler, 0.6, settle=2e-9)
+        modulus = 3 if sampler == "r" else 2
+        assert len(set((record["edge"] % modulus).tolist())) == 1
+        fits[sampler] = waves.fit_sampler(record, TONE, 0.3)
+    assert fits["0"]["delay"] == pytest.approx(150e-12, abs=0.3e-12)
+    assert fits["1"]["delay"] == pytest.approx(162e-12, abs=0.3e-12)
+    skews = post.channel_skews(fits)
+    # Channel 1 closes 7 ps after the reference, so its skew is positive
+    assert skews["1"] == pytest.approx(7e-12, abs=0.3e-12)
+    assert skews["0"] == pytest.approx(-5e-12, abs=0.3e-12)
+
+
+def test_samples_need_their_waveforms():
+    data = synthetic_run({"0": 150e-12, "1": 150e-12, "r": 150e-12}, count=8)
+    del data["hold1"]
+    with pytest.raises(MeasureError, match="hold1"):
+        waves.samples(data, "1", 0.6, settle=0.0)
+
+
+def test_read_waves_round_trip_and_errors(tmp_path):
+    data = synthetic_run({"0": 150e-12, "1": 150e-12, "r": 150e-12}, count=6)
+    path = tmp_path / "wave.txt"
+    write_wave(path, data)
+    assert set(waves.read_waves(path)) == set(data)
+
+    with pytest.raises(MeasureError, match="not found"):
+        waves.read_waves(tmp_path / "none.txt")
+
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("time hold0\n0 0.1\n1e-12 x\n")
+    with pytest.raises(MeasureError):
+        waves.read_waves(garbled)
+
+    headless = tmp_path / "headless.txt"
+    headless.write_text("0 0.1\n1e-12 0.2\n")
+    with pytest.raises(MeasureError, match="header"):
+        waves.read_waves(headless)
+
+
+def test_post_fails_on_missing_run(tmp_path, capsys):
+    assert post.main(["top", "--dir", str(tmp_path)]) == 1
+    assert "not found" in capsys.readouterr().err
