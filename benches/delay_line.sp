@@ -4,7 +4,18 @@ Himtrim delay line against code, both channels
 .param period=1.25n
 .param first=0.1n
 .param lag=0.15n
-.options method=gear reltol=1e-4
+.param warm=2
+.param settle=1.4n
+.param grid=15p
+.csparam period={period}
+.csparam first={first}
+.csparam warm={warm}
+.csparam grid={grid}
+
+* Step on a fixed grid with the trapezoidal rule, the truncation-error control off (trtol=1000).
+* Error-controlled steps moved each code's hold edge by up to 0.5 ps against its neighbours, while a
+* fixed grid, restarted at every source edge, gives every code the same steps.
+.options method=trap reltol=1e-4 trtol=1000
 
 * Add a shunt at every node, because the tah's bootstrap nodes float at the operating point and
 * it fails at 0 C without one.
@@ -26,35 +37,49 @@ vddb vddb 0 {vdd}
 vclk clksrc 0 pulse(0 {vdd} {first} 25p 25p {period/2-25p} {period})
 xclkbuf clksrc clk vddb 0 source_buffer
 
-* Phases, one period each, changing lag after a master edge
-* Channel 0 and the second dummy start high and sample on edge 1, channel 1 and the reference
-* sample on edge 2, the first dummy on edge 3 after the run.
-vph0 ph0src 0 pulse({vdd} 0 {first+lag} 25p 25p 10n 20n)
-vph1 ph1src 0 pulse(0 {vdd} {first+lag} 25p 25p {period-25p} 20n)
-vphr phrsrc 0 pulse(0 {vdd} {first+lag} 25p 25p {period-25p} 20n)
-vphd1 phd1src 0 pulse(0 {vdd} {first+period+lag} 25p 25p {period-25p} 20n)
-vphd2 phd2src 0 pulse({vdd} 0 {first+lag} 25p 25p 10n 20n)
+* Phases, changing lag after a master edge
+* Channel 0 holds on even edges from 2 with the second dummy beside it, channel 1 on odd edges
+* from 3 with the reference beside it; the first dummy stays in hold.
+vph0 ph0src 0 pulse(0 {vdd} {first+lag} 25p 25p {period-25p} {2*period})
+vph1 ph1src 0 pulse(0 {vdd} {first+period+lag} 25p 25p {period-25p} {2*period})
+vphr phrsrc 0 pulse(0 {vdd} {first+period+lag} 25p 25p {period-25p} {2*period})
+vphd1 phd1src 0 0
+vphd2 phd2src 0 pulse(0 {vdd} {first+lag} 25p 25p {period-25p} {2*period})
 xph0buf ph0src ph0 vddb 0 source_buffer
 xph1buf ph1src ph1 vddb 0 source_buffer
 xphrbuf phrsrc phr vddb 0 source_buffer
 xphd1buf phd1src phd1 vddb 0 source_buffer
 xphd2buf phd2src phd2 vddb 0 source_buffer
 
-* Delay code, both channels together
-vc5 c5 0 0
-vc4 c4 0 0
-vc3 c3 0 0
-vc2 c2 0 0
-vc1 c1 0 0
-vc0 c0 0 0
+* Delay codes, counting up at each hold edge of a channel
+* Each channel holds at code 0 for warm hold edges first. A code changes settle before its
+* channel's master edge, after the previous hold edge has left the line at every corner.
+.param start0={first+(2+2*warm)*period-settle}
+.param start1={start0+period}
+.param step={2*period}
+vc05 dcode05 0 pulse(0 {vdd} {start0+32*step-25p} 50p 50p {32*step-50p} {64*step})
+vc04 dcode04 0 pulse(0 {vdd} {start0+16*step-25p} 50p 50p {16*step-50p} {32*step})
+vc03 dcode03 0 pulse(0 {vdd} {start0+8*step-25p} 50p 50p {8*step-50p} {16*step})
+vc02 dcode02 0 pulse(0 {vdd} {start0+4*step-25p} 50p 50p {4*step-50p} {8*step})
+vc01 dcode01 0 pulse(0 {vdd} {start0+2*step-25p} 50p 50p {2*step-50p} {4*step})
+vc00 dcode00 0 pulse(0 {vdd} {start0+step-25p} 50p 50p {step-50p} {2*step})
+vc15 dcode15 0 pulse(0 {vdd} {start1+32*step-25p} 50p 50p {32*step-50p} {64*step})
+vc14 dcode14 0 pulse(0 {vdd} {start1+16*step-25p} 50p 50p {16*step-50p} {32*step})
+vc13 dcode13 0 pulse(0 {vdd} {start1+8*step-25p} 50p 50p {8*step-50p} {16*step})
+vc12 dcode12 0 pulse(0 {vdd} {start1+4*step-25p} 50p 50p {4*step-50p} {8*step})
+vc11 dcode11 0 pulse(0 {vdd} {start1+2*step-25p} 50p 50p {2*step-50p} {4*step})
+vc10 dcode10 0 pulse(0 {vdd} {start1+step-25p} 50p 50p {step-50p} {2*step})
 
-xclock clk ph0 ph1 phr phd1 phd2 c5 c4 c3 c2 c1 c0 c5 c4 c3 c2 c1 c0
+xclock clk ph0 ph1 phr phd1 phd2 dcode05 dcode04 dcode03 dcode02 dcode01 dcode00
++ dcode15 dcode14 dcode13 dcode12 dcode11 dcode10
 + track0 track1 trackr trackd1 trackd2 strobe0 strobe1 strober strobed1 strobed2 vdd 0 clock_path
 
-* Samplers on a quiet 50 ohm input at common mode
-vcm cm 0 0.6
-rinp cm inp 50
-rinn cm inn 50
+* Samplers on a 50 ohm input near common mode
+* A small differential input keeps every comparator decision clear of metastability.
+vinp inpsrc 0 0.602
+vinn innsrc 0 0.598
+rinp inpsrc inp 50
+rinn innsrc inn 50
 xtah0 inp inn track0 hold0p hold0n vdd 0 tah
 xtah1 inp inn track1 hold1p hold1n vdd 0 tah
 xtahr inp inn trackr holdrp holdrn vdd 0 tah
@@ -68,68 +93,57 @@ xcmpr holdrp holdrn strober vdd 0 0 0 0 0 0 decr decrb vdd 0 comparator
 cstrobed1 strobed1 0 20f
 cstrobed2 strobed2 0 20f
 
-.save v(clk) v(track0) v(track1) v(trackr)
+.save v(clk) v(track0) v(track1) v(strobe0) v(strobe1)
 
 .control
 let half = vsup / 2
-let stop = 0.1n + 2 * 1.25n + 1.2n
+let stop = first + (3 + 2 * (warm + 63)) * period + 2n
+tran $&grid $&stop
+
 let delay0 = vector(64)
 let delay1 = vector(64)
-let delayr = vector(64)
 echo "channel,code,delay_ps" > delay.csv
+echo "channel,code,interval_ps" > strobe.csv
 
-* Sweep the code, one short transient each
+* Measure each code's hold edges, master edge 2 + 2 * (warm + code) for channel 0
+* A measure's result keeps only seven digits of its time, so each delay is measured as one
+* trig-targ difference. A failed measure keeps the zero set here, which the check below catches.
 let code = 0
 while code < 64
-  let bits = code
-  let v5 = floor(bits / 32)
-  let bits = bits - 32 * v5
-  let v4 = floor(bits / 16)
-  let bits = bits - 16 * v4
-  let v3 = floor(bits / 8)
-  let bits = bits - 8 * v3
-  let v2 = floor(bits / 4)
-  let bits = bits - 4 * v2
-  let v1 = floor(bits / 2)
-  let v0 = bits - 2 * v1
-  alter vc5 dc = v5 * vsup
-  alter vc4 dc = v4 * vsup
-  alter vc3 dc = v3 * vsup
-  alter vc2 dc = v2 * vsup
-  alter vc1 dc = v1 * vsup
-  alter vc0 dc = v0 * vsup
-  tran 5p $&stop
-
-  * Master edges 1 and 2 at the clock pin, then each hold edge after them
-  * A failed measure keeps the zero set here, which the check below catches.
+  let rise0 = 3 + 2 * (warm + code)
+  let rise1 = rise0 + 1
+  let edge0 = 0
   let edge1 = 0
-  let edge2 = 0
   let hold0 = 0
   let hold1 = 0
-  let holdr = 0
-  meas tran edge1 when v(clk)=$&half rise=2
-  meas tran edge2 when v(clk)=$&half rise=3
-  meas tran hold0 when v(track0)=$&half fall=1 from=$&edge1
-  meas tran hold1 when v(track1)=$&half fall=1 from=$&edge2
-  meas tran holdr when v(trackr)=$&half fall=1 from=$&edge2
-  if (edge1 <= 0) | (edge2 <= edge1) | (hold0 <= edge1) | (hold1 <= edge2) | (holdr <= edge2)
+  let fire0 = 0
+  let fire1 = 0
+  meas tran edge0 when v(clk)=$&half rise=$&rise0
+  meas tran edge1 when v(clk)=$&half rise=$&rise1
+  meas tran hold0 trig v(clk) val=$&half rise=$&rise0 targ v(track0) val=$&half fall=1 td=$&edge0
+  meas tran hold1 trig v(clk) val=$&half rise=$&rise1 targ v(track1) val=$&half fall=1 td=$&edge1
+  meas tran fire0 trig v(track0) val=$&half fall=1 td=$&edge0 targ v(strobe0) val=$&half rise=1 td=$&edge0
+  meas tran fire1 trig v(track1) val=$&half fall=1 td=$&edge1 targ v(strobe1) val=$&half rise=1 td=$&edge1
+  if (edge0 <= 0) | (edge1 <= edge0) | (hold0 <= 0) | (hold1 <= 0) | (fire0 <= 0) | (fire1 <= 0)
     echo "error: a measure failed at code $&code"
     quit 1
   end
+  if (hold0 > period) | (hold1 > period)
+    echo "error: no hold edge within a period at code $&code"
+    quit 1
+  end
 
-  * Record the delays and keep them past the next run
-  let d0 = (hold0 - edge1) * 1e12
-  let d1 = (hold1 - edge2) * 1e12
-  let dr = (holdr - edge2) * 1e12
+  * Record both channels
+  let d0 = hold0 * 1e12
+  let d1 = hold1 * 1e12
+  let i0 = fire0 * 1e12
+  let i1 = fire1 * 1e12
   echo "0,$&code,$&d0" >> delay.csv
   echo "1,$&code,$&d1" >> delay.csv
-  set d0text = "$&d0"
-  set d1text = "$&d1"
-  set drtext = "$&dr"
-  destroy all
-  let delay0[code] = $d0text
-  let delay1[code] = $d1text
-  let delayr[code] = $drtext
+  echo "0,$&code,$&i0" >> strobe.csv
+  echo "1,$&code,$&i1" >> strobe.csv
+  let delay0[code] = d0
+  let delay1[code] = d1
   let code = code + 1
 end
 
@@ -144,11 +158,9 @@ let span_below_ps = (below0 + below1 - abs(below0 - below1)) / 2
 let span_above_ps = (above0 + above1 - abs(above0 - above1)) / 2
 let step_max_ps = (vecmax(step0) + vecmax(step1) + abs(vecmax(step0) - vecmax(step1))) / 2
 let step_min_ps = (vecmin(step0) + vecmin(step1) - abs(vecmin(step0) - vecmin(step1))) / 2
-let reference_delay_ps = delayr[32]
 echo "span_below_ps = $&span_below_ps"
 echo "span_above_ps = $&span_above_ps"
 echo "step_max_ps = $&step_max_ps"
 echo "step_min_ps = $&step_min_ps"
-echo "reference_delay_ps = $&reference_delay_ps"
 .endc
 .end

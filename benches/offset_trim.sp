@@ -3,7 +3,7 @@ Comparator offset trim
 * reltol 1e-3 gives the same decisions as 1e-4 at 10 uV resolution in 60% of the time
 .options method=gear reltol=1e-3 num_threads=1
 
-* clock driver of kit inverters, 43 ps edge at the pin at tt
+* clock driver of kit inverters
 .subckt clock_inverter a y vdd vss wn=1u wp=2u
 XN y a vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 m=1
 XP y a vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 m=1
@@ -11,7 +11,10 @@ XP y a vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 m=1
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-Vclock clock_source 0 pulse(0 {vdd} 100p 20p 20p 2n 4n)
+
+* one 1.2 ns strobe; the operating point is the reset phase, which leaves every comparator node
+* precharged as it is at the end of a 1.3 ns reset
+Vclock clock_source 0 pulse(0 {vdd} 100p 20p 20p 1.2n 10n)
 Xdrive1 clock_source clock_mid vdd vss clock_inverter wn=2u wp=4u
 Xdrive2 clock_mid clk vdd vss clock_inverter wn=8u wp=16u
 
@@ -42,22 +45,18 @@ Xdut inp inn clk trim6 trim5 trim4 trim3 trim2 trim1 trim0 q qb vdd vss comparat
 Cflopq q 0 3f
 Cflopqb qb 0 3f
 
-* start every decision from q low, so a decision still unresolved at the read reads the same way each time
-.nodeset v(q)=0 v(qb)={vdd}
+* start every decision from q low, so a decision left unresolved at the end of the strobe reads low;
+* use .ic, because with a nodeset the operating point settles the set-reset latch at its metastable point
+.ic v(q)=0 v(qb)={vdd}
 
 .save v(q)
 
 .control
 setplot const
-set tstep = 10p
-set tstop = 1.0n
-set tread = 0.95n
 
-* give the low-supply corner time to resolve inputs within a few uV of the threshold
-if vsup lt 1.15
-  set tstop = 1.3n
-  set tread = 1.25n
-end
+* read after the strobe has ended, where the capture flop sees the held decision
+set tstep = 10p
+set tread = 1.6n
 
 let vcm = 0.6
 let half = vsup / 2
@@ -100,11 +99,11 @@ while index < length(codes)
     let level_n = vcm - trial / 2
     alter vinp dc = level_p
     alter vinn dc = level_n
-    tran {$tstep} {$tstop}
-    meas tran qend find v(q) at={$tread}
+    tran {$tstep} {$tread}
+    let qlast = v(q)[length(v(q)) - 1]
     set run_plot = $curplot
     setplot const
-    let qlevel = {$run_plot}.qend
+    let qlevel = {$run_plot}.qlast
     let decision = qlevel gt half
     destroy $run_plot
     if have_lo = 0
@@ -139,11 +138,11 @@ while index < length(codes)
     let level_n = vcm - trial / 2
     alter vinp dc = level_p
     alter vinn dc = level_n
-    tran {$tstep} {$tstop}
-    meas tran qend find v(q) at={$tread}
+    tran {$tstep} {$tread}
+    let qlast = v(q)[length(v(q)) - 1]
     set run_plot = $curplot
     setplot const
-    let qlevel = {$run_plot}.qend
+    let qlevel = {$run_plot}.qlast
     let decision = qlevel gt half
     destroy $run_plot
     if decision = 1
@@ -157,20 +156,24 @@ while index < length(codes)
   let offset_mv = offset[code] * 1000
   echo "$&code,$&offset_mv" >> trim.csv
 
-  * predict the next threshold from the last step
+  * predict the next threshold from the mean of the last four steps, which averages out the
+  * 10 uV quantization, so most codes need only the two bracket runs
   let slope = 0
   if index > 0
     let slope = (offset[code] - previous) / (code - previous_code)
   end
+  if index > 3
+    let slope = (offset[code] - offset[code - 4]) / 4
+  end
   let previous = offset[code]
   let previous_code = code
   let center = offset[code] + slope
-  let halfwidth = 0.02e-3
+  let halfwidth = 0.005e-3
   let index = index + 1
 end
 
 * figures from the code scan
-* Higher codes switch trim units off int_n, so the offset rises with the code and both spans are positive.
+* Higher codes disable trim units on int_n and enable them on int_p, so the offset rises with the code and both spans are positive.
 let span_below = (offset[64] - offset[0]) * 1000
 let span_above = (offset[127] - offset[64]) * 1000
 let steps = vector(127)

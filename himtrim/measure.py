@@ -105,6 +105,19 @@ def delay_line_figures(table):
     }
 
 
+def strobe_interval_figure(table):
+    """Shortest sampling-edge-to-strobe interval over every code of both channels."""
+    channels = sorted(set(table["channel"].astype(int).tolist()))
+    if channels != [0, 1]:
+        raise MeasureError(f"expected channels 0 and 1, got {channels}")
+    per_channel = {}
+    for channel in channels:
+        rows = table["channel"] == channel
+        curve = code_curve(table["code"][rows], table["interval_ps"][rows], 64)
+        per_channel[channel] = float(np.min(curve))
+    return worst(per_channel, "min")[1]
+
+
 def offset_trim_figures(table):
     """Offset-trim figures from rows of code, offset_mv, in the trim's own direction."""
     curve = code_curve(table["code"], table["offset_mv"], 128)

@@ -8,7 +8,9 @@ from pathlib import Path
 import numpy as np
 
 from himtrim import waves
-from himtrim.measure import MeasureError, delay_line_figures, offset_trim_figures, read_table, sfdr_db, worst
+from himtrim.measure import (
+    MeasureError, delay_line_figures, offset_trim_figures, read_table, sfdr_db, strobe_interval_figure, worst,
+)
 
 TONE_HZ = 390.625e6
 TONE_AMPLITUDE = 0.3
@@ -29,6 +31,8 @@ def post_delay_line(arguments):
     table = read_table(run_folder(arguments) / "delay.csv", ["channel", "code", "delay_ps"])
     for name, value in delay_line_figures(table).items():
         emit(name, value)
+    strobes = read_table(run_folder(arguments) / "strobe.csv", ["channel", "code", "interval_ps"])
+    emit("strobe_interval_ps", strobe_interval_figure(strobes))
 
 
 def post_offset_trim(arguments):

@@ -11,6 +11,7 @@ from himtrim.measure import (
     fit_sine,
     image_dbc,
     offset_trim_figures,
+    strobe_interval_figure,
     read_table,
     sfdr_db,
     worst,
@@ -177,3 +178,23 @@ def test_table_empty(tmp_path):
     path.write_text("code,offset_mv\n")
     with pytest.raises(MeasureError, match="no data"):
         read_table(path, ["code", "offset_mv"])
+
+
+def strobe_table(shortest_channel, shortest_code, shortest):
+    rows = {"channel": [], "code": [], "interval_ps": []}
+    for channel in (0, 1):
+        for code in range(64):
+            rows["channel"].append(channel)
+            rows["code"].append(code)
+            value = shortest if (channel, code) == (shortest_channel, shortest_code) else 70.0
+            rows["interval_ps"].append(value)
+    return {name: np.array(values, dtype=float) for name, values in rows.items()}
+
+
+@pytest.mark.parametrize("channel", [0, 1])
+def test_strobe_interval_takes_shortest_of_either_channel(channel):
+    assert strobe_interval_figure(strobe_table(channel, 63, 41.0)) == pytest.approx(41.0)
+
+
+def test_strobe_interval_sees_a_strobe_before_the_edge():
+    assert strobe_interval_figure(strobe_table(1, 0, -5.0)) == pytest.approx(-5.0)

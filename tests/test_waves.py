@@ -103,3 +103,59 @@ def test_read_waves_round_trip_and_errors(tmp_path):
 def test_post_fails_on_missing_run(tmp_path, capsys):
     assert post.main(["top", "--dir", str(tmp_path)]) == 1
     assert "not found" in capsys.readouterr().err
+
+
+# Frame word against held values
+
+def frame_run(flip=None, latency=1, frames=8, vdd=1.2):
+    """Master edges, records and a frame word that reports slot 0 at edge 6k."""
+    time = np.arange(0, (6 * frames + 4) * PERIOD, 5e-12)
+    data = {"time": time, "master": square(time, np.arange(6 * frames + 4) * PERIOD, PERIOD / 2, vdd)}
+    rng = np.random.default_rng(7)
+    held = {edge: rng.choice([-1, 1]) * rng.uniform(0.01, 0.2) for edge in range(6 * frames + 4)}
+    records = {
+        "0": {"edge": np.arange(0, 6 * frames, 2)},
+        "1": {"edge": np.arange(1, 6 * frames, 2)},
+        "r": {"edge": np.arange(0, 6 * frames, 3)},
+    }
+    for record in records.values():
+        record["held"] = np.array([held[edge] for edge in record["edge"]])
+    # The word of the frame at slot 0 = 6k is read at the frame clock rise after edge 6(k + latency) + 5
+    bits = {bit: np.zeros_like(time) for bit in range(8)}
+    reads = []
+    for frame in range(frames - latency - 1):
+        read = (6 * (frame + latency) + 5) * PERIOD + 0.3e-9
+        reads.append(read)
+        window = (time >= read - 1e-9) & (time < read + 1e-9)
+        for bit, (sampler, slot) in waves.SLOT_OF_BIT.items():
+            value = held[6 * frame + slot] > 0
+            if flip == (frame, bit):
+                value = not value
+            bits[bit][window] = vdd * value
+    data["frame"] = square(time, np.array(reads) - 0.2e-9, 0.4e-9, vdd)
+    for bit in range(8):
+        data[f"word{bit}"] = bits[bit]
+    return data, records
+
+
+def test_decision_word_matches_held_signs():
+    data, records = frame_run(latency=1)
+    latency, checked, misses = waves.decision_misses(data, records, 0.6, settle=0.0)
+    assert latency == 1
+    assert checked == 8 * 6
+    assert misses == []
+
+
+def test_decision_word_lists_a_flipped_bit():
+    data, records = frame_run(flip=(2, 7), latency=0)
+    latency, checked, misses = waves.decision_misses(data, records, 0.6, settle=0.0)
+    assert latency == 0
+    assert len(misses) == 1
+    assert misses[0][1] == 7 and misses[0][2] == "r" and misses[0][3] == 12 + 3
+
+
+def test_decision_word_needs_frame_clock():
+    data, records = frame_run()
+    del data["frame"]
+    with pytest.raises(MeasureError, match="frame"):
+        waves.decision_misses(data, records, 0.6, settle=0.0)

@@ -25,7 +25,7 @@ C {lab_pin.sym} 320 -130 0 0 {name=l9 lab=vdd}
 C {lab_pin.sym} 320 -70 0 0 {name=l10 lab=out}
 C {lab_pin.sym} 280 -100 0 0 {name=l11 lab=mid}
 C {lab_pin.sym} 320 -100 0 0 {name=l12 lab=vdd}
-T {drives a line input, pair gives 57 ps at tt} 340 -150 0 0 0.2 0.2 {}
+T {drives a line input, pair gives 59 ps at tt} 340 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 100 0 0 {name=MNB l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 70 0 0 {name=l13 lab=out}
 C {lab_pin.sym} 320 130 0 0 {name=l14 lab=vss}

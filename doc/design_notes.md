@@ -32,7 +32,15 @@ Each entry is a design failure met while building Himtrim, with its cause and th
 
 **A comparator still evaluating at the read ruins the held value.** With the strobe high until the hold ends, SFDR of a single channel fell to 33.7 dB and its gain to 0.86 (scratch bench of the track-and-hold). A strobe that returns low 600 ps after the hold edge gave 84.5 dB. The switch driver's strobe is therefore NOR(track, input delayed two stages), which resets the comparator about 0.3 ns before the track opens again.
 
-**The trim step spreads 2.7 times between slow and fast against 1.6 allowed.** The input pair runs in strong inversion, because the tail switch collapses and the overdrive is Vcm minus Vth (about 0.13 V at ss, 0 C and 0.33 V at ff, 105 C), and the MOS trim unit's capacitance step grows 1.7 times from slow to fast by itself. A current-limited 3u tail left the spread at 3.0 and slowed decisions past 600 ps. The rows trim_span_below and trim_span_above miss at slow and trim_step misses at fast (offset_trim bench).
+**The trim step spread 2.7 times between slow and fast against 1.6 allowed.** The input pair ran in strong inversion, because the tail switch collapses and the overdrive is Vcm minus Vth (about 0.13 V at ss, 0 C and 0.33 V at ff, 105 C), and a MOS trim unit's capacitance step grows 1.7 to 3 times from slow to fast by itself, whichever way it is connected. A current-limited tail, weaker or stronger pairs and longer units did not help, because the offset forms at different integration-node voltages (74% below 0.7 V at slow, 67% above it at fast). The unit is now an always-on 0.15u PMOS and a 0.15u NMOS switch from the integration node to a unit node, which puts the switched capacitance low in the swing, where the fast corner integrates least. The span ratio between fast and slow is about 1.1, and the trim rows pass at every corner (offset_trim bench).
+
+**A switched floating junction looked flat only at the operating point.** The operating point charged the floating node near the supply, while after a real decision and reset it starts at vdd minus Vth, where the span fell to 1 to 2 mV and the steps turned non-monotonic. The always-on PMOS gives the unit node a reset path.
+
+**The 63 to 64 step went negative.** Trim enable lines driven by equal drivers bounced with the larger weights. Each weight now has drivers in proportion to it.
+
+**The reset was incomplete at slow.** The pair conducted during reset, so after 1.3 ns the integration nodes reached only 1.00 V of 1.08 V and carried 20 mV of the previous decision. A bench that starts from the operating point hid it. A 1u PMOS now precharges the tail during reset, which holds the pair off, and the integration-node reset PMOS grew to 2u. The same device gives the hold node the same comparator charge before the strobe and after the reset, so the kickback does not stay on the held value.
+
+**The offset search scattered at slow.** Decisions near threshold were still unresolved when q was read. The bench now reads q after the 1.2 ns strobe has ended, and sets the latch with .ic, because a .nodeset left it at its metastable 0.55 V.
 
 ## Phase generator and capture
 
