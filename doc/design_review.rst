@@ -16,7 +16,7 @@ The plan was reviewed before any circuit existed, against the specification only
      - At ss, 1.08 V, a strobe taken from the master clock fires before the sampling switch opens, so comparators decide on a tracking node and the disagreement count loses its dependence on the code.
      - Blocks residual_skew
      - Each strobe is taken from its own switch driver after the hold edge, plus a fixed delay.
-     - Pending: the strobe interval row at slow and fast, channel 1 at codes 0 and 63.
+     - delay_line bench, row strobe_interval: every code of both channels at every corner, 0 C and 105 C.
    * - R2
      - A frame clock edge every 7.5 ns sees only 3 of the 8 decisions and no coincident pair.
      - Blocks residual_skew
@@ -36,7 +36,7 @@ The plan was reviewed before any circuit existed, against the specification only
      - kT/C plus 0.25 mV of comparator noise gives 0.32 to 0.37 mV of channel noise, above the 0.30 mV the calibration needs.
      - Degrades residual_skew
      - Comparator input-referred noise at most 0.16 mV rms at tt and 0.18 mV at fast.
-     - Pending: comparator .noise estimate at every corner.
+     - comparator_noise bench, rows comparator_noise_typical and comparator_noise_fast (a .noise estimate).
    * - R6
      - The comparator's input pair draws charge from the hold node at the strobe, which a read before the strobe hides.
      - Degrades function rows
