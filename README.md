@@ -26,7 +26,36 @@ Himtrim is a two-way time-interleaved, 800 MS/s differential track-and-hold fron
 
 Every figure is from the run named beside it. A row not met stands in signoff/pending with its figure and reason.
 
-RESULTS_TABLE
+All figures are from the schematic with estimated wire loads; nothing is drawn or extracted yet, so rows the specification judges on the extracted clock path are held to the schematic for now. Runs named "ci" are from one run of `.ci/run` in a fresh clone (2026-12-20, started 01:41 UTC), which was stopped after the delay_line bench and 18 of the 60 clock_skew samples because it would not have finished within the session. Runs named "sim" are `signoff sim signoff/himtrim.toml`-equivalent runs of one bench, with the bench and corner given.
+
+| Row | Limit | Worst figure | At | Run | State |
+|---|---|---|---|---|---|
+| delay_span_below | at least 8 ps | 9.70 ps | fast, 0 C | ci, delay_line, 6 runs | met |
+| delay_span_above | at least 8 ps | 9.30 ps | fast, 0 C | ci, delay_line | met |
+| delay_step | at most 0.6 ps | 0.514 ps | slow, 0 C | ci, delay_line | met |
+| delay_monotonic | at least 0 ps | 0.286 ps | fast, 0 C | ci, delay_line | met |
+| strobe_interval (R1) | at least 50 ps | 198 ps | fast, 0 C | ci, delay_line | met |
+| skew_before_calibration | within 6 ps | -45.9 ps (mean -12.0, sigma 14.5 ps) | tt, 18 samples | ci, clock_skew | unmet |
+| trim_span_below | at least 12 mV | 13.86 mV | slow | sim, offset_trim, each corner | met |
+| trim_span_above | at least 12 mV | 13.64 mV | slow | sim, offset_trim | met |
+| trim_step | at most 0.3 mV | 0.251 mV | fast | sim, offset_trim | met |
+| comparator_noise_typical (R5) | at most 160 uV | 126 uV (estimate) | tt | sim, comparator_noise | met |
+| comparator_noise_fast (R5) | at most 180 uV | 173 uV (estimate) | fast | sim, comparator_noise | met |
+| sfdr | at least 52 dB | 34.96 dB (39.8 tt, 47.2 slow) | fast | sim, sfdr, each corner | unmet |
+| power | at most 3.5 mW | 2.31 mW | tt | sim, power | met |
+| function_typical | at most 5 mV | 9.18 mV | tt | sim, top | unmet |
+| function_corners | at most 5 mV | CORNERS_FIGURE | CORNERS_AT | sim, top, each corner | unmet |
+| class_spread (R4) | at most 0.5 ps | 3.01 ps | tt | sim, top | unmet |
+| capture_errors (R2) | 0 bits | CAPTURE_FIGURE | CAPTURE_AT | sim, top, each corner | CAPTURE_STATE |
+| reset_alignment (R3) | 0 of 48 cases | 0 | every corner | sim, reset_align | met |
+| divider_startup | 0 of 48 cases | 0 | every corner | sim, reset_align | met |
+| capture_function | 0 of 240 bits | 0 | every corner | sim, capture | met |
+| phase_function | 0 periods | 0 | every corner | sim, capture | met |
+| residual_skew, image, model_agreement, logic and flow rows | | not built | | | pending |
+
+At tt the top bench fits channel 0 at 602.7 ps and channel 1 at 601.6 ps after the master edge with a gain of 0.835, and puts the reference 1.23 ps after channel 0 and 2.40 ps after channel 1 at mid-code. Of the 328 frame-word bits checked against the signs of their held values, none disagreed (sim, top, tt). The stretch rows gate nothing and are not measured yet.
+
+Not run: the whole of `signoff run` in one piece (see above), the top bench's slow and fast corners before this table was written except where a figure is given, any mismatch run but clock_skew's, and any layout check.
 
 ## Use
 

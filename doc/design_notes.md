@@ -50,6 +50,50 @@ Each entry is a design failure met while building Himtrim, with its cause and th
 
 **Shared bench clock edges broke the divider start-up check.** One clock net across many bench drivers gave slow edges. Each divider in the reset bench has its own driver pair.
 
+**Error-controlled steps made the delay steps noisy.** With `tran 10p STOP 0 50p`, each code's hold edge moved by up to 0.5 ps against its neighbours, and rejected steps cost as many iterations as a 5 ps grid. The delay_line bench steps on a fixed 15 ps grid with the trapezoidal rule and trtol=1000, which stays within 0.013 ps a step of a 2.5 ps grid at fast, 0 C. It sweeps every code of both channels in one transient, with the code bits as pulse sources that settle 1.4 ns before their channel's edge, and takes 8.5 to 12 minutes a corner and temperature.
+
+**`meas ... when` keeps seven digits of time.** At 165 ns that quantises a delay to 0.01 to 0.1 ps. Each delay is a trig/targ difference instead.
+
+**A measure named strobe0 hid the node v(strobe0).** The measures are renamed.
+
+**The retime flop's window matters at slow, 105 C.** A phase that changes 94 ps after clk slows the flop's clock-to-q by 18 ps. The phase generator's phases change 87 to 270 ps after the edge, so the retime flop's hold and setup window must be checked against phase_gen's own outputs at every corner.
+
+**A code change settles slowly at slow, 105 C.** With the code bits changing 1.4 ns before the master edge the 31 to 32 step reads 0.33 then 0.50 ps (0.40 and 0.39 ps with one transient a code). Changing them 1.0 ns before gives 1.5 to 2.3 ps of error, and 1.7 ns before 2 to 13 ps. Charge from the code switches on the line's loaded node is the likely cause and is not confirmed. It matters for live dithering of the code and pushes delay_step to 0.500 ps at slow, 105 C.
+
 ## Benches
 
 **Whole-circuit transients ran at a 2 ps step.** `tran 2p STOP` caps ngspice's internal step at 2 ps, so a 50 ns run of the front end took 25,000 points and 12 minutes. `tran 10p STOP 0 50p` lets the step follow the edges and took 42 to 65 s for 20 ns (scratch run of the power deck at tt).
+
+**The first decision capture check needed the comparator reset.** In the first whole-circuit run the comparator kicked the held value about 30 mV toward zero at regeneration and left about 10 mV after reset, because the tail node floated at a history-dependent voltage during reset. The tail precharge of the comparator removes the residual, and the strobe now ends before the read.
+
+## Whole circuit
+
+**The held values miss the 5 mV function limit.** The top bench at tt fits a gain of 0.835 and leaves 9.18 mV of worst error on both channels, largest where the tone's slope is largest, so the error follows the previous sample of the same channel. The switch starts to conduct about 230 ps after its track signal rises (a scratch run of the clock_skew deck at tt), which leaves 550 ps of the 782 ps window at tt and less at slow, and the comparator's input charge shrinks a held difference by about 8% at its strobe. The fix, a faster bootstrap turn-on and a held value that recovers fully after the comparator's reset, is not in this cut, so function_typical and function_corners stand in signoff/pending.
+
+**The n mod 6 classes of a channel differ by 3.0 ps.** The top bench at tt fits channel 0 at 601.5, 604.5 and 602.1 ps for classes 0, 2 and 4. The divide-by-three sampler beside the channel differs between classes (the reference is strobed, the dummies are held in reset), and with the gain loss above the hold nodes do not forget their history in the same way. The row class_spread stands in signoff/pending.
+
+**Channel-to-reference skew spreads about 13 ps rms over mismatch at tt.** The first 16 samples of the clock_skew deck at tt gave -27 to +21 ps. Track-fall times alone differ by similar amounts, so the clock path's small inverters (1u/2u at L = 0.13u against a 350 ps loaded stage) dominate. The plan's split of 1.0 ps random and 1.0 ps systematic at tt calls for much larger devices in the delay line and the switch driver, which the next step must size.
+
+**Whole-circuit runs are long.** The front end has about 1,650 devices, and 330 ns of the top bench took 37 minutes of one core at tt. The mismatch runs of clock_skew therefore use the sampler core with the dividers alone, without the 360-device decision capture, and a 180 MHz tone that spreads eight samples a channel over the sine, so 29 ns suffice.
+
+## Next changes, measured in scratch runs
+
+These changes were measured on copies of the cells in scratch runs of the sfdr deck and are not in the committed cells, because no whole-circuit run of them exists yet.
+
+**The strobe falls only about 50 ps before the read.** NOR(track, d2) with a 0.7u pull-down rises about 300 ps after the hold edge and falls about 150 ps before the track rises, so the comparator is still resetting at the read (33 dB and 8 mV in a single channel at tt). Taking the NOR's second input from the driver's input instead of d2, with a 1.5u pull-down, makes the strobe fall 380 ps before the read at tt (545 ps at slow, 323 ps at fast) and rise 127 ps after the hold edge.
+
+**The comparator still leaves a decision-dependent residual.** A 4u tail precharge instead of 1u, and a 3u PMOS between the integration nodes during reset, take a single channel at tt from 60.0 dB and 1.07 mV to 77.8 dB and 0.35 mV, with the driver change and the reworked track-and-hold (73.8 dB at slow, 84.2 dB at fast).
+
+**reltol=1e-3 adds up to 2.5 mV of numerical error to a held value.** On the same 45 ns section, 1e-3 gave 1.10 mV worst and 0.52 mV rms of difference from a converged run, and 1e-4 gave 0.13 and 0.05 mV. The sampled benches need reltol=1e-4, which takes a single-channel run to 16 to 21 minutes.
+
+## Track-and-hold rework
+
+**The switch conducted 200 ps or more after the track edge.** The bottom plate was released by a slow chain and the gate PMOS was 3u. A series pair now releases the plate three stages after the track edge and grounds it two stages after the hold edge, and MPG is 12u, MZC 2u and MBI 6u. Conduction starts 133 ps after the track pin's 50% point at tt (229 ps at slow), against 217 and 358 ps before. Much of what is left is the track pin's own 190 ps rise at tt, set by the switch driver's NAND stack.
+
+**Releasing the plate with clkb alone dipped it to -0.3 V.** MZC and MZU saw 1.41 V. The release now comes three stages after the track edge.
+
+**A symmetric release chain grounded the plate while MBI still conducted at the hold edge.** That loaded the input at the sampling instant and gave -53 dBc of third harmonic. The asymmetric series pair fixes it.
+
+**A 12u MPG with a 1u control pull-up stayed on at the hold edge** and fed the falling gate from the boosted top plate (about -60 dBc of third harmonic). MZU is now 3u.
+
+**MBZ sees 1.30 V gate to plate at tt and 1.40 V at fast for 30 to 50 ps a cycle.** The plate dips to -0.1 V at track start. The first cut had 1.26 V on the same device. This short overstress of about 0.1 V is not fixed yet.
