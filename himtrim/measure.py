@@ -84,15 +84,22 @@ def sweep_figures(curve, middle):
     }
 
 
-def delay_line_figures(table):
-    """Delay-line figures over both channels from rows of channel, code, delay_ps."""
+def channel_curves(table, column):
+    """Per-code curves of both channels, each holding codes 0..63 once."""
     channels = sorted(set(table["channel"].astype(int).tolist()))
     if channels != [0, 1]:
         raise MeasureError(f"expected channels 0 and 1, got {channels}")
-    per_channel = {}
+    curves = {}
     for channel in channels:
         rows = table["channel"] == channel
-        curve = code_curve(table["code"][rows], table["delay_ps"][rows], 64)
+        curves[channel] = code_curve(table["code"][rows], table[column][rows], 64)
+    return curves
+
+
+def delay_line_figures(table):
+    """Delay-line figures over both channels from rows of channel, code, delay_ps."""
+    per_channel = {}
+    for channel, curve in channel_curves(table, "delay_ps").items():
         figures = sweep_figures(curve, 32)
         if figures["direction"] < 0:
             raise MeasureError(f"channel {channel}: delay falls with code")
@@ -107,15 +114,8 @@ def delay_line_figures(table):
 
 def strobe_interval_figure(table):
     """Shortest sampling-edge-to-strobe interval over every code of both channels."""
-    channels = sorted(set(table["channel"].astype(int).tolist()))
-    if channels != [0, 1]:
-        raise MeasureError(f"expected channels 0 and 1, got {channels}")
-    per_channel = {}
-    for channel in channels:
-        rows = table["channel"] == channel
-        curve = code_curve(table["code"][rows], table["interval_ps"][rows], 64)
-        per_channel[channel] = float(np.min(curve))
-    return worst(per_channel, "min")[1]
+    shortest = {channel: float(np.min(curve)) for channel, curve in channel_curves(table, "interval_ps").items()}
+    return worst(shortest, "min")[1]
 
 
 def offset_trim_figures(table):
