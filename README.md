@@ -26,7 +26,7 @@ Himtrim is a two-way time-interleaved, 800 MS/s differential track-and-hold fron
 
 Every figure is from the run named beside it. A row not met stands in signoff/pending with its figure and reason.
 
-All figures are from the schematic with estimated wire loads; nothing is drawn or extracted yet, so rows the specification judges on the extracted clock path are held to the schematic for now. Runs named "ci" are from one run of `.ci/run` in a fresh clone (2026-12-20, started 01:41 UTC), which was stopped after the delay_line bench and 18 of the 60 clock_skew samples because it would not have finished within the session. Runs named "sim" are `signoff sim signoff/himtrim.toml`-equivalent runs of one bench, with the bench and corner given.
+All figures are from the schematic with estimated wire loads; nothing is drawn or extracted yet, so rows the specification judges on the extracted clock path are held to the schematic for now. Runs named "ci" are from one run of `.ci/run` in a fresh clone (2026-12-20, started 01:41 UTC), which was stopped after the delay_line bench and 18 of the 60 clock_skew samples, before the rest had run. Runs named "sim" are `signoff sim` runs of one bench at the corners given, on a configuration with the same cells and decks as signoff/himtrim.toml.
 
 | Row | Limit | Worst figure | At | Run | State |
 |---|---|---|---|---|---|
