@@ -44,9 +44,9 @@ All figures are from the schematic with estimated wire loads; nothing is drawn o
 | sfdr | at least 52 dB | 34.96 dB (39.8 tt, 47.2 slow) | fast | sim, sfdr, each corner | unmet |
 | power | at most 3.5 mW | 2.31 mW | tt | sim, power | met |
 | function_typical | at most 5 mV | 9.18 mV | tt | sim, top | unmet |
-| function_corners | at most 5 mV | 18.87 mV (9.18 tt; fast not finished) | slow | sim, top, tt and slow | unmet |
+| function_corners | at most 5 mV | 18.87 mV (9.18 tt, 7.55 fast) | slow | sim, top, each corner | unmet |
 | class_spread (R4) | at most 0.5 ps | 3.01 ps (11.2 ps at slow, not judged there) | tt | sim, top | unmet |
-| capture_errors (R2) | 0 bits | 22 of 328 (0 of 328 at tt) | slow | sim, top, tt and slow | unmet |
+| capture_errors (R2) | 0 bits | 22 of 328 (0 of 328 at tt and fast) | slow | sim, top, each corner | unmet |
 | reset_alignment (R3) | 0 of 48 cases | 0 | every corner | sim, reset_align | met |
 | divider_startup | 0 of 48 cases | 0 | every corner | sim, reset_align | met |
 | capture_function | 0 of 240 bits | 0 | every corner | sim, capture | met |
@@ -55,7 +55,7 @@ All figures are from the schematic with estimated wire loads; nothing is drawn o
 
 At tt the top bench fits channel 0 at 602.7 ps and channel 1 at 601.6 ps after the master edge with a gain of 0.835, and puts the reference 1.23 ps after channel 0 and 2.40 ps after channel 1 at mid-code. Of the 328 frame-word bits checked against the signs of their held values, none disagreed (sim, top, tt). The stretch rows gate nothing and are not measured yet.
 
-Not run to the end: the whole of `signoff run` in one piece (see above) and the top bench at fast, which had not finished when this table was written. Not run at all: any mismatch run but clock_skew's (the comparator's 2.95 mV rms of untrimmed offset comes from 24 scratch samples at tt), the remaining 42 clock_skew samples, and any layout check.
+Not run to the end: the whole of `signoff run` in one piece (see above). Not run at all: any mismatch run but clock_skew's (the comparator's 2.95 mV rms of untrimmed offset comes from 24 scratch samples at tt), the remaining 42 clock_skew samples, and any layout check.
 
 ## Use
 
