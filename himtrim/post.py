@@ -116,7 +116,7 @@ def main(argv=None):
     parser.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR, else the current folder)")
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "1.2")))
     parser.add_argument("--tone", type=float, default=TONE_HZ, help="input tone in Hz")
-    parser.add_argument("--settle", type=float, default=20e-9, help="seconds skipped at the start")
+    parser.add_argument("--settle", type=float, default=6e-9, help="seconds skipped at the start")
     parser.add_argument("--count", type=int, default=None, help="samples a channel is fitted over")
     parser.add_argument("--clear-mv", type=float, default=1.0, help="held level beyond which a miss is an error")
     arguments = parser.parse_args(argv)
