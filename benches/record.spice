@@ -1,6 +1,10 @@
 * Held-value record for the sampled benches
 * record_set 0: samplers without capture, 1: whole front end, 2: channel 0 alone
 
+* Tighten the tolerance for held values
+* reltol=1e-3 leaves up to 2.5 mV of numerical error on a held value, 1e-4 about 0.1 mV.
+.options reltol=1e-4 klu
+
 .control
 * Start from zero with uic, because the dynamic logic has no operating point
 tran 5p $&stop_time 0 50p uic

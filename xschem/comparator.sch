@@ -18,12 +18,12 @@ C {lab_pin.sym} 20 330 0 0 {name=l2 lab=vss}
 C {lab_pin.sym} -20 300 0 0 {name=l3 lab=clk}
 C {lab_pin.sym} 20 300 0 0 {name=l4 lab=vss}
 T {12u, integration current} -60 345 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 300 0 0 {name=MPRE l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 300 0 0 {name=MPRE l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 330 0 0 {name=l5 lab=tail}
 C {lab_pin.sym} 280 270 0 0 {name=l6 lab=vdd}
 C {lab_pin.sym} 240 300 0 0 {name=l7 lab=clk}
 C {lab_pin.sym} 280 300 0 0 {name=l8 lab=vdd}
-T {tail high in reset, pair off} 200 345 0 0 0.2 0.2 {}
+T {tail high in reset, pair off, 4u for ss} 200 345 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 300 0 0 {name=MINP l=0.2u w=20u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 270 0 0 {name=l9 lab=int_p}
 C {lab_pin.sym} 540 330 0 0 {name=l10 lab=tail}
@@ -542,3 +542,9 @@ C {lab_pin.sym} 1840 2300 0 0 {name=l352 lab=vdd}
 T {mid-code unit, minimum follower} 1760 2345 0 0 0.2 0.2 {}
 T {Trim unit: the cell node follows int through the pmos down to |Vthp| in both states,} -200 400 0 0 0.2 0.2 {}
 T {and below that only while the nmos is enabled, so the step holds over corners.} -200 420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 500 0 0 {name=MEQ l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2100 530 0 0 {name=l901 lab=int_p}
+C {lab_pin.sym} 2100 470 0 0 {name=l902 lab=int_n}
+C {lab_pin.sym} 2060 500 0 0 {name=l903 lab=clk}
+C {lab_pin.sym} 2100 500 0 0 {name=l904 lab=vdd}
+T {equalises int nodes in reset} 2020 545 0 0 0.2 0.2 {}

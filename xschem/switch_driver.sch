@@ -87,9 +87,9 @@ C {lab_pin.sym} 2020 100 0 0 {name=l56 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -220 0 0 {name=MPR l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2320 -250 0 0 {name=l65 lab=vdd}
 C {lab_pin.sym} 2320 -190 0 0 {name=l66 lab=sr}
-C {lab_pin.sym} 2280 -220 0 0 {name=l67 lab=d2}
+C {lab_pin.sym} 2280 -220 0 0 {name=l67 lab=in}
 C {lab_pin.sym} 2320 -220 0 0 {name=l68 lab=vdd}
-T {resets strobe 2 stages after in rises} 2340 -270 0 0 0.2 0.2 {}
+T {strobe ends as soon as in rises} 2340 -270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -100 0 0 {name=MPS l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2320 -130 0 0 {name=l57 lab=sr}
 C {lab_pin.sym} 2320 -70 0 0 {name=l58 lab=strobe}
@@ -102,9 +102,9 @@ C {lab_pin.sym} 2320 130 0 0 {name=l62 lab=vss}
 C {lab_pin.sym} 2280 100 0 0 {name=l63 lab=track}
 C {lab_pin.sym} 2320 100 0 0 {name=l64 lab=vss}
 T {NOR pull-down} 2340 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 100 0 0 {name=MNR l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 100 0 0 {name=MNR l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2520 70 0 0 {name=l69 lab=strobe}
 C {lab_pin.sym} 2520 130 0 0 {name=l70 lab=vss}
-C {lab_pin.sym} 2480 100 0 0 {name=l71 lab=d2}
+C {lab_pin.sym} 2480 100 0 0 {name=l71 lab=in}
 C {lab_pin.sym} 2520 100 0 0 {name=l72 lab=vss}
 T {comparator resets before the read} 2540 90 0 0 0.2 0.2 {}

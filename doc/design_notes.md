@@ -68,7 +68,7 @@ Each entry is a design failure met while building Himtrim, with its cause and th
 
 ## Whole circuit
 
-**The held values miss the 5 mV function limit.** The top bench at tt fits a gain of 0.835 and leaves 9.18 mV of worst error on both channels, largest where the tone's slope is largest, so the error follows the previous sample of the same channel. The switch starts to conduct about 230 ps after its track signal rises (a scratch run of the clock_skew deck at tt), which leaves 550 ps of the 782 ps window at tt and less at slow, and the comparator's input charge shrinks a held difference by about 8% at its strobe. The fix, a faster bootstrap turn-on and a held value that recovers fully after the comparator's reset, is not in this cut, so function_typical and function_corners stand in signoff/pending.
+**The held values missed the 5 mV function limit.** The top bench at tt fitted a gain of 0.835 and left 9.18 mV of worst error on both channels, largest where the tone's slope is largest. Two causes were found in scratch runs of the sfdr deck. The strobe, NOR(track, d2) with a 0.7u pull-down, fell only about 150 ps before the track rose, so the comparator was still resetting at the read (33 dB and 8 mV in a single channel at tt). The comparator also left a decision-dependent charge on the hold node. The NOR now takes its second input from the driver's input with a 1.5u pull-down, so the strobe ends as soon as the delayed clock rises, about 380 ps before the read at tt (545 ps at slow, 323 ps at fast), and rises about 127 ps after the hold edge. The comparator's tail precharge grew from 1u to 4u, and a 3u PMOS equalises the integration nodes during reset. The top bench at tt now fits a gain of 0.952 and leaves 1.64 mV of worst error, and the sfdr bench reads 81.8 dB at tt, 72.6 dB at slow and 81.7 dB at fast (sim runs of both benches at reltol=1e-4).
 
 **The n mod 6 classes of a channel differ by 3.0 ps.** The top bench at tt fits channel 0 at 601.5, 604.5 and 602.1 ps for classes 0, 2 and 4. The divide-by-three sampler beside the channel differs between classes (the reference is strobed, the dummies are held in reset), and with the gain loss above the hold nodes do not forget their history in the same way. The row class_spread stands in signoff/pending.
 
@@ -76,15 +76,11 @@ Each entry is a design failure met while building Himtrim, with its cause and th
 
 **Whole-circuit runs are long.** The front end has about 1,650 devices, and 330 ns of the top bench took 37 minutes of one core at tt. The mismatch runs of clock_skew therefore use the sampler core with the dividers alone, without the 360-device decision capture, and a 180 MHz tone that spreads eight samples a channel over the sine, so 29 ns suffice.
 
-## Next changes, measured in scratch runs
+## Simulator settings
 
-These changes were measured on copies of the cells in scratch runs of the sfdr deck and are not in the committed cells, because no whole-circuit run of them exists yet.
+**reltol=1e-3 added up to 2.5 mV of numerical error to a held value.** On a 45 ns section of the sfdr deck, 1e-3 gave 1.10 mV worst and 0.52 mV rms of difference from a converged run, and 1e-4 gave 0.13 and 0.05 mV. Every sampled bench now runs at reltol=1e-4 through benches/record.spice.
 
-**The strobe falls only about 50 ps before the read.** NOR(track, d2) with a 0.7u pull-down rises about 300 ps after the hold edge and falls about 150 ps before the track rises, so the comparator is still resetting at the read (33 dB and 8 mV in a single channel at tt). Taking the NOR's second input from the driver's input instead of d2, with a 1.5u pull-down, makes the strobe fall 380 ps before the read at tt (545 ps at slow, 323 ps at fast) and rise 127 ps after the hold edge.
-
-**The comparator still leaves a decision-dependent residual.** A 4u tail precharge instead of 1u, and a 3u PMOS between the integration nodes during reset, take a single channel at tt from 60.0 dB and 1.07 mV to 77.8 dB and 0.35 mV, with the driver change and the reworked track-and-hold (73.8 dB at slow, 84.2 dB at fast).
-
-**reltol=1e-3 adds up to 2.5 mV of numerical error to a held value.** On the same 45 ns section, 1e-3 gave 1.10 mV worst and 0.52 mV rms of difference from a converged run, and 1e-4 gave 0.13 and 0.05 mV. The sampled benches need reltol=1e-4, which takes a single-channel run to 16 to 21 minutes.
+**The tighter tolerance doubled the run time.** KLU brought one clock_skew sample at tt from 4.3 to 3.5 CPU minutes with the same skews to 0.03 ps, so the sampled benches use it. None of them runs .noise, which KLU breaks. The top bench now fits 48 samples a channel over 132 ns instead of 128 over 330 ns. Each channel steps 3/128 of a cycle along the tone's alias at every sample, so 48 samples cover the whole sine with 16 in each n mod 6 class.
 
 ## Track-and-hold rework
 
