@@ -71,4 +71,4 @@ The plan was reviewed before any circuit existed, against the specification only
      - A 4 GHz bandwidth target is not reachable with 80 ohm and 500 fF, and the two mismatch benches take 168 of 200 CPU minutes.
      - Minor
      - A 3.5 GHz target; the calibration and skew benches are kept near 2 and 0.8 minutes a run.
-     - Pending: timed CI run of the whole specification.
+     - Timed CI run: 409 CPU minutes against 200, most of it the 60 clock_skew runs at 3.5 minutes each, so the budget is pending.

@@ -26,36 +26,60 @@ Himtrim is a two-way time-interleaved, 800 MS/s differential track-and-hold fron
 
 Every figure is from the run named beside it. A row not met stands in signoff/pending with its figure and reason.
 
-All figures are from the schematic with estimated wire loads; nothing is drawn or extracted yet, so rows the specification judges on the extracted clock path are held to the schematic for now. Runs named "ci" are from one run of `.ci/run` in a fresh clone (2026-12-20, started 01:41 UTC), which was stopped after the delay_line bench and 18 of the 60 clock_skew samples, before the rest had run. Runs named "sim" are `signoff sim` runs of one bench at the corners given, on a configuration with the same cells and decks as signoff/himtrim.toml.
+All figures are from the schematic with estimated wire loads. Nothing is drawn or extracted yet, so the rows that the specification judges on the extracted clock path are held to the schematic for now. The run named "ci" is one whole run of `.ci/run` in a fresh clone beside a copy of shared, with an empty HOME, on 2026-12-20 from 08:13 UTC at commit b86cb26. It ended `SIGNOFF OPEN` with exit 0 after 59.5 minutes on 8 cores.
 
 | Row | Limit | Worst figure | At | Run | State |
 |---|---|---|---|---|---|
-| delay_span_below | at least 8 ps | 9.70 ps | fast, 0 C | ci, delay_line, 6 runs | met |
-| delay_span_above | at least 8 ps | 9.30 ps | fast, 0 C | ci, delay_line | met |
-| delay_step | at most 0.6 ps | 0.514 ps | slow, 0 C | ci, delay_line | met |
-| delay_monotonic | at least 0 ps | 0.286 ps | fast, 0 C | ci, delay_line | met |
-| strobe_interval (R1) | at least 50 ps | 198 ps | fast, 0 C | ci, delay_line | met |
-| skew_before_calibration | within 6 ps | -45.9 ps (mean -12.0, sigma 14.5 ps) | tt, 18 samples | ci, clock_skew | unmet |
-| trim_span_below | at least 12 mV | 13.86 mV | slow | sim, offset_trim, each corner | met |
-| trim_span_above | at least 12 mV | 13.64 mV | slow | sim, offset_trim | met |
-| trim_step | at most 0.3 mV | 0.251 mV | fast | sim, offset_trim | met |
-| comparator_noise_typical (R5) | at most 160 uV | 126 uV (estimate) | tt | sim, comparator_noise | met |
-| comparator_noise_fast (R5) | at most 180 uV | 173 uV (estimate) | fast | sim, comparator_noise | met |
-| sfdr | at least 52 dB | 34.96 dB (39.8 tt, 47.2 slow) | fast | sim, sfdr, each corner | unmet |
-| power | at most 3.5 mW | 2.31 mW | tt | sim, power | met |
-| function_typical | at most 5 mV | 9.18 mV | tt | sim, top | unmet |
-| function_corners | at most 5 mV | 18.87 mV (9.18 tt, 7.55 fast) | slow | sim, top, each corner | unmet |
-| class_spread (R4) | at most 0.5 ps | 3.01 ps (11.2 ps at slow, not judged there) | tt | sim, top | unmet |
-| capture_errors (R2) | 0 bits | 22 of 328 (0 of 328 at tt and fast) | slow | sim, top, each corner | unmet |
-| reset_alignment (R3) | 0 of 48 cases | 0 | every corner | sim, reset_align | met |
-| divider_startup | 0 of 48 cases | 0 | every corner | sim, reset_align | met |
-| capture_function | 0 of 240 bits | 0 | every corner | sim, capture | met |
-| phase_function | 0 periods | 0 | every corner | sim, capture | met |
+| function_typical | at most 5 mV | 1.69 mV | tt | ci, top | met |
+| function_corners | at most 5 mV | 2.40 mV (1.69 tt, 1.44 fast) | slow | ci, top | met |
+| sfdr | at least 52 dB | 72.6 dB (81.8 tt, 81.7 fast) | slow | ci, sfdr | met |
+| delay_span_below | at least 8 ps | 9.68 ps | fast, 0 C | ci, delay_line | met |
+| delay_span_above | at least 8 ps | 9.18 ps | fast, 0 C | ci, delay_line | met |
+| delay_step | at most 0.6 ps | 0.510 ps | slow, 0 C | ci, delay_line | met |
+| delay_monotonic | at least 0 ps | 0.282 ps | fast, 0 C | ci, delay_line | met |
+| skew_before_calibration | within 6 ps | -68.7 ps, 83 of 120 values outside | slow, sample 18 | ci, clock_skew | unmet |
+| trim_span_below | at least 12 mV | 13.26 mV | slow | ci, offset_trim | met |
+| trim_span_above | at least 12 mV | 13.06 mV | slow | ci, offset_trim | met |
+| trim_step | at most 0.3 mV | 0.239 mV | fast | ci, offset_trim | met |
+| power | at most 3.5 mW | 2.34 mW | tt | ci, power | met |
+| strobe_interval (R1) | at least 50 ps | 87.8 ps | fast, 0 C | ci, delay_line | met |
+| capture_errors (R2) | 0 bits | 8 of 120 (0 at tt and fast) | slow | ci, top | unmet |
+| reset_alignment (R3) | 0 of 48 cases | 0 | every corner | ci, reset_align | met |
+| divider_startup | 0 of 48 cases | 0 | every corner | ci, reset_align | met |
+| class_spread (R4) | at most 0.5 ps | 2.92 ps (2.21 fast, 4.76 slow, not judged there) | tt | ci, top | unmet |
+| comparator_noise_typical (R5) | at most 160 uV | 123 uV (estimate from .noise) | tt | ci, comparator_noise | met |
+| comparator_noise_fast (R5) | at most 180 uV | 169 uV (estimate from .noise) | fast | ci, comparator_noise | met |
+| capture_function | 0 of 240 bits | 0 | every corner | ci, capture | met |
+| phase_function | 0 periods | 0 | every corner | ci, capture | met |
 | residual_skew, image, model_agreement, logic and flow rows | | not built | | | pending |
 
-At tt the top bench fits channel 0 at 602.7 ps and channel 1 at 601.6 ps after the master edge with a gain of 0.835, and puts the reference 1.23 ps after channel 0 and 2.40 ps after channel 1 at mid-code. Of the 328 frame-word bits checked against the signs of their held values, none disagreed (sim, top, tt). The stretch rows gate nothing and are not measured yet.
+At tt the top bench fits both channels at a gain of 0.952, channel 0 at 620.9 ps and channel 1 at 620.6 ps after the master edge, and puts channel 0 1.21 ps and channel 1 1.45 ps ahead of the reference at mid-code. All 120 frame-word bits checked against the signs of their held values agree at tt and at fast (ci, top).
 
-Not run to the end: the whole of `signoff run` in one piece (see above). Not run at all: any mismatch run but clock_skew's (the comparator's 2.95 mV rms of untrimmed offset comes from 24 scratch samples at tt), the remaining 42 clock_skew samples, and any layout check.
+The clock_skew bench gave these channel-to-reference skews over its 20 samples (ci, clock_skew):
+
+| Corner | Channel 0 mean, sigma | Channel 1 mean, sigma | Range |
+|---|---|---|---|
+| tt | -10.6 ps, 14.5 ps | -7.7 ps, 17.7 ps | -46.1 to 19.8 ps |
+| slow | -13.3 ps, 24.6 ps | -9.0 ps, 28.2 ps | -68.7 to 41.4 ps |
+| fast | -8.6 ps, 9.6 ps | -6.5 ps, 12.6 ps | -35.7 to 13.5 ps |
+
+The stretch rows gate nothing and are not measured yet. Not run at all: any mismatch run but clock_skew's, any layout check, and the model, logic and flow rows, which have no bench yet.
+
+### CPU time
+
+Each run uses one core. The times below are from the ci run, taken from the run folders' file times while eight runs shared eight cores. The whole `signoff run` took 409 CPU minutes, so it does not yet fit the 120 minutes of CI on a machine with 2 cores, and the top bench at fast is the one run above 20 minutes.
+
+| Bench | Runs | CPU minutes | Longest run |
+|---|---|---|---|
+| clock_skew | 60 | 211.1 | 4.2 |
+| top | 3 | 67.2 | 25.7 |
+| delay_line | 6 | 48.9 | 8.5 |
+| sfdr | 3 | 39.5 | 14.6 |
+| reset_align | 3 | 32.4 | 11.8 |
+| offset_trim | 3 | 6.0 | 2.1 |
+| power | 1 | 3.5 | 3.5 |
+| capture | 3 | 2.0 | 0.7 |
+| comparator_noise | 2 | 0.1 | 0.0 |
 
 ## Use
 

@@ -70,7 +70,9 @@ Each entry is a design failure met while building Himtrim, with its cause and th
 
 **The held values missed the 5 mV function limit.** The top bench at tt fitted a gain of 0.835 and left 9.18 mV of worst error on both channels, largest where the tone's slope is largest. Two causes were found in scratch runs of the sfdr deck. The strobe, NOR(track, d2) with a 0.7u pull-down, fell only about 150 ps before the track rose, so the comparator was still resetting at the read (33 dB and 8 mV in a single channel at tt). The comparator also left a decision-dependent charge on the hold node. The NOR now takes its second input from the driver's input with a 1.5u pull-down, so the strobe ends as soon as the delayed clock rises, about 380 ps before the read at tt (545 ps at slow, 323 ps at fast), and rises about 127 ps after the hold edge. The comparator's tail precharge grew from 1u to 4u, and a 3u PMOS equalises the integration nodes during reset. The top bench at tt now fits a gain of 0.952 and leaves 1.64 mV of worst error, and the sfdr bench reads 81.8 dB at tt, 72.6 dB at slow and 81.7 dB at fast (sim runs of both benches at reltol=1e-4).
 
-**The n mod 6 classes of a channel differ by 3.0 ps.** The top bench at tt fits channel 0 at 601.5, 604.5 and 602.1 ps for classes 0, 2 and 4. The divide-by-three sampler beside the channel differs between classes (the reference is strobed, the dummies are held in reset), and with the gain loss above the hold nodes do not forget their history in the same way. The row class_spread stands in signoff/pending.
+**The n mod 6 classes of a channel differ by 2.9 ps.** With the comparator residual gone the spread stayed. The top bench at tt fits channel 0 at 620.6, 621.7 and 620.3 ps for classes 0, 2 and 4, and channel 1 at 619.8, 619.6 and 622.5 ps for classes 1, 3 and 5. On both channels the late class is the one beside the dummy that samples at n mod 3 = 2, while the class beside the other dummy agrees with the class beside the reference within 0.3 ps. The dummy paths still carry their fixed extra delay, which the revised plan removes. The row class_spread stands in signoff/pending.
+
+**Eight frame-word bits were wrong at slow.** The top bench at slow found 8 of 120 bits that disagree with their held values, in four frames, with held values up to 118 mV. Each wrong bit equals the previous decision of the same comparator (for example, word[7] at 69.2 ns reads the reference's decision of edge 44, -59 mV, in place of edge 47, +118 mV). The capture flop therefore samples before its strobe's decision has resolved and still sees the latch's old state. Consecutive decisions of one comparator mostly share their sign on this tone, so the fault shows only where the sign changes. The row capture_errors stands in signoff/pending until the capture timing at slow is mended.
 
 **Channel-to-reference skew spreads about 13 ps rms over mismatch at tt.** The first 16 samples of the clock_skew deck at tt gave -27 to +21 ps. Track-fall times alone differ by similar amounts, so the clock path's small inverters (1u/2u at L = 0.13u against a 350 ps loaded stage) dominate. The plan's split of 1.0 ps random and 1.0 ps systematic at tt calls for much larger devices in the delay line and the switch driver, which the next step must size.
 
