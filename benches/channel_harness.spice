@@ -4,28 +4,39 @@
 * held in reset, as on a dummy).
 .include benches/stimulus.spice
 
-.subckt channel_bench inp inn clk rst hold0p hold0n hi lo vdd vss
-xdiv2 clk rst ph0 ph1 vdd vss tspc_div2
-cwph1 ph1 vss 15f
+* Phase
+* High at odd master edges, so the channel holds on even edges, changing 100 ps after a
+* master falling edge as the divider's does.
+vph0 ph0src 0 pulse(0 {vdd} {1.25n - 0.525n} 25p 25p {1.25n - 25p} 2.5n)
+xph0buf ph0src ph0 vddb 0 clock_buffer
+
+.subckt channel_bench inp inn clk ph0 hold0p hold0n hi lo vdd vss
+xspine clk spine vdd vss spine_buffer
 
 * Channel path
-xflop0 ph0 clk q0 vdd vss retime_flop
-xline0 q0 line0 hi lo lo lo lo lo vdd vss delay_line
-xdriver0 line0 track0 strobe0 vdd vss switch_driver
+xline0 spine clk0 hi lo lo lo lo lo vdd vss delay_line
+xflop0 ph0 clk0 en0 vdd vss retime_flop
+xarm0 en0 clkb0 armed0 vdd vss retime_flop
+xheld0 en0 clk0 held0 vdd vss retime_flop
+xdriver0 clk0 en0 armed0 held0 track0 strobe0 clkb0 vdd vss switch_driver
 xtah0 inp inn track0 hold0p hold0n vdd vss tah
 xcmp0 hold0p hold0n strobe0 hi lo lo lo lo lo lo dec0 dec0b vdd vss comparator
 
 * Companion sampler on the same phase
-xflopc ph0 clk qc vdd vss retime_flop
-xlinec qc linec hi lo lo lo lo lo vdd vss delay_line
-xdriverc linec trackc strobec vdd vss switch_driver
+xlinec spine clkc hi lo lo lo lo lo vdd vss delay_line
+xflopc ph0 clkc enc vdd vss retime_flop
+xarmc enc clkbc armedc vdd vss retime_flop
+xheldc enc clkc heldc vdd vss retime_flop
+xdriverc clkc enc armedc heldc trackc strobec clkbc vdd vss switch_driver
 xtahc inp inn trackc holdcp holdcn vdd vss tah
 xcmpc holdcp holdcn vss hi lo lo lo lo lo lo decc deccb vdd vss comparator
 xloadc holdcp holdcn vss adc_load
 cstrobec strobec vss 20f
 
 * Wire estimates, as in the front end
-cwclk clk vss 25f
+cwspine spine vss 25f
+cwclk0 clk0 vss 3f
+cwclkc clkc vss 3f
 cwtrack0 track0 vss 10f
 cwtrackc trackc vss 10f
 cwstrobe0 strobe0 vss 5f
@@ -36,7 +47,7 @@ cwh0n hold0n vss 5f
 cwdec0 dec0 vss 10f
 .ends channel_bench
 
-xdut inp inn clk rst hold0p hold0n hi lo vdd 0 channel_bench
+xdut inp inn clk ph0 hold0p hold0n hi lo vdd 0 channel_bench
 xadc0 hold0p hold0n 0 adc_load
 .save v(clk) v(hold0p) v(hold0n) v(xdut.track0)
 .csparam record_set=2

@@ -6,7 +6,7 @@ Comparator input noise
 * operating point, and an integrator's sinc^2 over the integration window weights it. Latch noise,
 * divided by the integration gain, is left out.
 
-.subckt clock_inverter a y vdd vss wn=1u wp=2u
+.subckt bench_inverter a y vdd vss wn=1u wp=2u
 XN y a vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 m=1
 XP y a vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 m=1
 .ends
@@ -16,8 +16,8 @@ Vss vss 0 0
 
 * integration window from the cell itself at mid-code, clock edge to the latch nodes leaving their precharge
 Vclock clock_source 0 pulse(0 {vdd} 100p 20p 20p 1.2n 10n)
-Xdrive1 clock_source clock_mid vdd vss clock_inverter wn=2u wp=4u
-Xdrive2 clock_mid clk vdd vss clock_inverter wn=8u wp=16u
+Xdrive1 clock_source clock_mid vdd vss bench_inverter wn=2u wp=4u
+Xdrive2 clock_mid clk vdd vss bench_inverter wn=8u wp=16u
 Vinp source_p 0 0.6005
 Vinn source_n 0 0.5995
 Rholdp source_p inp 100k

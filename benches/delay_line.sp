@@ -3,7 +3,7 @@ Himtrim delay line against code, both channels
 .csparam vsup={vdd}
 .param period=1.25n
 .param first=0.1n
-.param lag=0.15n
+.param lag=0.725n
 .param warm=2
 .param settle=1.4n
 .param grid=15p
@@ -37,7 +37,7 @@ vddb vddb 0 {vdd}
 vclk clksrc 0 pulse(0 {vdd} {first} 25p 25p {period/2-25p} {period})
 xclkbuf clksrc clk vddb 0 source_buffer
 
-* Phases, changing lag after a master edge
+* Phases, changing 100 ps after a master falling edge as the dividers' do
 * Channel 0 holds on even edges from 2 with the second dummy beside it, channel 1 on odd edges
 * from 3 with the reference beside it; the first dummy stays in hold.
 vph0 ph0src 0 pulse(0 {vdd} {first+lag} 25p 25p {period-25p} {2*period})
@@ -57,12 +57,24 @@ xphd2buf phd2src phd2 vddb 0 source_buffer
 .param start0={first+(2+2*warm)*period-settle}
 .param start1={start0+period}
 .param step={2*period}
-vc05 dcode05 0 pulse(0 {vdd} {start0+32*step-25p} 50p 50p {32*step-50p} {64*step})
-vc04 dcode04 0 pulse(0 {vdd} {start0+16*step-25p} 50p 50p {16*step-50p} {32*step})
-vc03 dcode03 0 pulse(0 {vdd} {start0+8*step-25p} 50p 50p {8*step-50p} {16*step})
-vc02 dcode02 0 pulse(0 {vdd} {start0+4*step-25p} 50p 50p {4*step-50p} {8*step})
-vc01 dcode01 0 pulse(0 {vdd} {start0+2*step-25p} 50p 50p {2*step-50p} {4*step})
-vc00 dcode00 0 pulse(0 {vdd} {start0+step-25p} 50p 50p {step-50p} {2*step})
+vc05 dcode05 hold05 pulse(0 {vdd} {start0+32*step-25p} 50p 50p {32*step-50p} {64*step})
+vc04 dcode04 hold04 pulse(0 {vdd} {start0+16*step-25p} 50p 50p {16*step-50p} {32*step})
+vc03 dcode03 hold03 pulse(0 {vdd} {start0+8*step-25p} 50p 50p {8*step-50p} {16*step})
+vc02 dcode02 hold02 pulse(0 {vdd} {start0+4*step-25p} 50p 50p {4*step-50p} {8*step})
+vc01 dcode01 hold01 pulse(0 {vdd} {start0+2*step-25p} 50p 50p {2*step-50p} {4*step})
+vc00 dcode00 hold00 pulse(0 {vdd} {start0+step-25p} 50p 50p {step-50p} {2*step})
+* Hold channel 0 at code 63 after its sweep
+* Its six bits would wrap to code 0 0.15 ns before channel 1's last edge, and that
+* change moved channel 1's edge by 1.8 ps at slow, 105 C. A step in series with each
+* bit cancels the wrap.
+.param wrap={start0+64*step-25p}
+vhold00 hold00 0 pwl(0 0 {wrap} 0 {wrap+50p} {vdd})
+vhold01 hold01 0 pwl(0 0 {wrap} 0 {wrap+50p} {vdd})
+vhold02 hold02 0 pwl(0 0 {wrap} 0 {wrap+50p} {vdd})
+vhold03 hold03 0 pwl(0 0 {wrap} 0 {wrap+50p} {vdd})
+vhold04 hold04 0 pwl(0 0 {wrap} 0 {wrap+50p} {vdd})
+vhold05 hold05 0 pwl(0 0 {wrap} 0 {wrap+50p} {vdd})
+
 vc15 dcode15 0 pulse(0 {vdd} {start1+32*step-25p} 50p 50p {32*step-50p} {64*step})
 vc14 dcode14 0 pulse(0 {vdd} {start1+16*step-25p} 50p 50p {16*step-50p} {32*step})
 vc13 dcode13 0 pulse(0 {vdd} {start1+8*step-25p} 50p 50p {8*step-50p} {16*step})
@@ -86,14 +98,21 @@ xtahr inp inn trackr holdrp holdrn vdd 0 tah
 xtahd1 inp inn trackd1 holdd1p holdd1n vdd 0 tah
 xtahd2 inp inn trackd2 holdd2p holdd2n vdd 0 tah
 
-* Comparators at trim mid-code 64, the dummies' strobes on an estimate of a comparator clock pin
-xcmp0 hold0p hold0n strobe0 vdd 0 0 0 0 0 0 dec0 dec0b vdd 0 comparator
-xcmp1 hold1p hold1n strobe1 vdd 0 0 0 0 0 0 dec1 dec1b vdd 0 comparator
-xcmpr holdrp holdrn strober vdd 0 0 0 0 0 0 decr decrb vdd 0 comparator
+* Comparators held in reset, on every sampler
+* They load the hold nodes as in the front end, while each strobe drives an estimate of a
+* comparator clock pin, so no decision is simulated in the sweep.
+xcmp0 hold0p hold0n 0 vdd 0 0 0 0 0 0 dec0 dec0b vdd 0 comparator
+xcmp1 hold1p hold1n 0 vdd 0 0 0 0 0 0 dec1 dec1b vdd 0 comparator
+xcmpr holdrp holdrn 0 vdd 0 0 0 0 0 0 decr decrb vdd 0 comparator
+xcmpd1 holdd1p holdd1n 0 vdd 0 0 0 0 0 0 decd1 decd1b vdd 0 comparator
+xcmpd2 holdd2p holdd2n 0 vdd 0 0 0 0 0 0 decd2 decd2b vdd 0 comparator
+cstrobe0 strobe0 0 20f
+cstrobe1 strobe1 0 20f
+cstrober strober 0 20f
 cstrobed1 strobed1 0 20f
 cstrobed2 strobed2 0 20f
 
-.save v(clk) v(track0) v(track1) v(strobe0) v(strobe1)
+.save v(clk) v(track0) v(track1) v(strobe0) v(strobe1) v(xtah0.gate_p) v(xtah1.gate_p)
 
 .control
 let half = vsup / 2
@@ -122,8 +141,8 @@ while code < 64
   meas tran edge1 when v(clk)=$&half rise=$&rise1
   meas tran hold0 trig v(clk) val=$&half rise=$&rise0 targ v(track0) val=$&half fall=1 td=$&edge0
   meas tran hold1 trig v(clk) val=$&half rise=$&rise1 targ v(track1) val=$&half fall=1 td=$&edge1
-  meas tran fire0 trig v(track0) val=$&half fall=1 td=$&edge0 targ v(strobe0) val=$&half rise=1 td=$&edge0
-  meas tran fire1 trig v(track1) val=$&half fall=1 td=$&edge1 targ v(strobe1) val=$&half rise=1 td=$&edge1
+  meas tran fire0 trig v(xtah0.gate_p) val=$&half fall=1 td=$&edge0 targ v(strobe0) val=$&half rise=1 td=$&edge0
+  meas tran fire1 trig v(xtah1.gate_p) val=$&half fall=1 td=$&edge1 targ v(strobe1) val=$&half rise=1 td=$&edge1
   if (edge0 <= 0) | (edge1 <= edge0) | (hold0 <= 0) | (hold1 <= 0) | (fire0 <= 0) | (fire1 <= 0)
     echo "error: a measure failed at code $&code"
     quit 1

@@ -3,12 +3,15 @@
 .include benches/stimulus.spice
 .include benches/channel_loads.spice
 
+* Logic supply for decision capture and the frame clock
+vddl vddl 0 {vdd}
+
 * Front end at delay code 32 and trim code 64
 xdut inp inn clk rst_n
 + hi lo lo lo lo lo  hi lo lo lo lo lo
 + hi lo lo lo lo lo lo  hi lo lo lo lo lo lo  hi lo lo lo lo lo lo
 + hold0p hold0n hold1p hold1n clk0 clk1
-+ w7 w6 w5 w4 w3 w2 w1 w0 frame vdd 0 front_end
++ w7 w6 w5 w4 w3 w2 w1 w0 frame vdd vddl 0 front_end
 
 * Calibration logic inputs
 cw0 w0 0 3f

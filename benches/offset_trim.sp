@@ -4,7 +4,7 @@ Comparator offset trim
 .options method=gear reltol=1e-3 num_threads=1
 
 * clock driver of kit inverters
-.subckt clock_inverter a y vdd vss wn=1u wp=2u
+.subckt bench_inverter a y vdd vss wn=1u wp=2u
 XN y a vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 m=1
 XP y a vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 m=1
 .ends
@@ -15,8 +15,8 @@ Vss vss 0 0
 * one 1.2 ns strobe; the operating point is the reset phase, which leaves every comparator node
 * precharged as it is at the end of a 1.3 ns reset
 Vclock clock_source 0 pulse(0 {vdd} 100p 20p 20p 1.2n 10n)
-Xdrive1 clock_source clock_mid vdd vss clock_inverter wn=2u wp=4u
-Xdrive2 clock_mid clk vdd vss clock_inverter wn=8u wp=16u
+Xdrive1 clock_source clock_mid vdd vss bench_inverter wn=2u wp=4u
+Xdrive2 clock_mid clk vdd vss bench_inverter wn=8u wp=16u
 
 * held inputs: the resistor stands for the opened sampling switch, so the
 * operating point charges each hold node and the node floats during the decision

@@ -29,7 +29,14 @@ end
 
 * Write the held values, and the frame word where the bench has one
 if record_set = 0
-  wrdata wave.txt master hold0 hold1 holdr track0 track1 trackr
+  let spine = v(xdut.xcore.xclock.spine)
+  let clk0 = v(xdut.xcore.xclock.clk0)
+  let clk1 = v(xdut.xcore.xclock.clk1)
+  let clkr = v(xdut.xcore.xclock.clkr)
+  let gate0 = v(xdut.xcore.xtah0.gate_p)
+  let gate1 = v(xdut.xcore.xtah1.gate_p)
+  let gater = v(xdut.xcore.xtahr.gate_p)
+  wrdata wave.txt master hold0 hold1 holdr track0 track1 trackr spine clk0 clk1 clkr gate0 gate1 gater
 end
 if record_set = 1
   let frame = v(frame)

@@ -10,11 +10,12 @@ Reset alignment of the phase generator
 .param free3_p0=0 free3_p1=0 free3_p2=0
 .csparam vsup={vdd}
 .csparam per={per}
-.options method=gear reltol=1e-3
+.options method=gear reltol=1e-3 klu
 
 * Supplies
 vbench vb 0 {vdd}
 vdut vd 0 {vdd}
+vlogic vl 0 {vdd}
 
 * Master clock through two inverters
 vclk clk_src 0 pulse(0 {vdd} 0.5n 30p 30p {per/2-30p} {per})
@@ -26,24 +27,24 @@ xclkb clk_mid clk vb 0 drive_large
 vrst rst_src 0 pwl(0 {vdd} {release_time} {vdd} {release_time+30p} 0)
 xrst rst_src rst_n vb 0 drive_small
 
-* Decisions, a new random bit 0.6 ns after every master edge
-vdec0 dec0_src 0 pwl(
-+ 0 {vdd} 1.14n {vdd} 1.17n 0 4.89n 0 4.92n {vdd} 7.39n {vdd}
-+ 7.42n 0 8.64n 0 8.67n {vdd} 11.14n {vdd} 11.17n 0 13.64n 0
-+ 13.67n {vdd})
-vdec1 dec1_src 0 pwl(
-+ 0 {vdd} 2.39n {vdd} 2.42n 0 4.89n 0 4.92n {vdd} 14.89n {vdd}
-+ 14.92n 0)
-vdecr decr_src 0 pwl(
-+ 0 {vdd} 1.14n {vdd} 1.17n 0 3.64n 0 3.67n {vdd} 6.14n {vdd}
-+ 6.17n 0 8.64n 0 8.67n {vdd} 11.14n {vdd} 11.17n 0 14.89n 0
-+ 14.92n {vdd})
-xdec0 dec0_src dec0 vb 0 drive_small
-xdec1 dec1_src dec1 vb 0 drive_small
-xdecr decr_src decr vb 0 drive_small
+* Decisions, a new random bit 1.3 ns after every master edge for the channels and
+* 1.9 ns after it for the reference, so each bit spans its capture edge by more than
+* 0.5 ns on both sides whichever edge the reset makes slot 0
+vdec0 dec0 0 pwl(
++ 0.000n {vdd} 4.400n {vdd} 4.430n 0 6.900n 0 6.930n {vdd}
++ 8.150n {vdd} 8.180n 0 10.650n 0 10.680n {vdd} 13.150n {vdd}
++ 13.180n 0 16.900n 0 16.930n {vdd})
+vdec1 dec1 0 pwl(
++ 0.000n 0 10.650n 0 10.680n {vdd} 14.400n {vdd} 14.430n 0
++ 16.900n 0 16.930n {vdd})
+vdecr decr 0 pwl(
++ 0.000n 0 3.750n 0 3.780n {vdd} 7.500n {vdd} 7.530n 0
++ 8.750n 0 8.780n {vdd} 11.250n {vdd} 11.280n 0 12.500n 0
++ 12.530n {vdd} 13.750n {vdd} 13.780n 0 17.500n 0 17.530n {vdd}
++ 18.750n {vdd} 18.780n 0)
 
 xpg clk rst_n dec0 dec1 decr ph0 ph1 phr phd1 phd2
-+ word7 word6 word5 word4 word3 word2 word1 word0 clk_frame vd 0 phase_gen
++ word7 word6 word5 word4 word3 word2 word1 word0 clk_frame vd vl 0 phase_gen
 
 * Retime flop inputs and frame clock input, estimates
 cret0 ph0 0 3f
@@ -53,17 +54,22 @@ cretd1 phd1 0 3f
 cretd2 phd2 0 3f
 cframe clk_frame 0 5f
 
-* Divider start state, with the synchronizer holding reset
-.ic v(xpg.xdiv2.fq_s3)={div2_qb} v(xpg.xdiv2.fqb_s3)={div2_q}
-.ic v(xpg.xdiv2.fq_s2)={vdd} v(xpg.xdiv2.fqb_s2)={vdd}
-.ic v(xpg.xdiv3.f0_s3)={div3_p0} v(xpg.xdiv3.f1_s3)={div3_p1} v(xpg.xdiv3.f2_s3)={div3_p2}
-.ic v(xpg.xdiv3.f0_s2)={vdd} v(xpg.xdiv3.f1_s2)={vdd} v(xpg.xdiv3.f2_s2)={vdd}
-.ic v(xpg.xcapture.sa_s3)={vdd} v(xpg.xcapture.sb_s3)={vdd}
-.ic v(xpg.xcapture.sa_s2)={vdd} v(xpg.xcapture.sb_s2)={vdd}
+* Divider start state, master and slave of each flop, with the synchronizer holding reset
+* The dividers' clock is high at the start, so each slave follows its master.
+.ic v(xpg.xdiv2.a_m)={div2_q} v(xpg.xdiv2.a_s)={vdd-div2_q}
+.ic v(xpg.xdiv2.b_m)={div2_qb} v(xpg.xdiv2.b_s)={vdd-div2_qb}
+.ic v(xpg.xdiv3.f0_m)={div3_p0} v(xpg.xdiv3.f0_s)={vdd-div3_p0}
+.ic v(xpg.xdiv3.f1_m)={div3_p1} v(xpg.xdiv3.f1_s)={vdd-div3_p1}
+.ic v(xpg.xdiv3.f2_m)={div3_p2} v(xpg.xdiv3.f2_s)={vdd-div3_p2}
+* The synchronizer's clock is high at the start too, so its flops start evaluated.
+.ic v(xpg.xcapture.xsync1.s1)={vdd} v(xpg.xcapture.xsync2.s1)={vdd}
+.ic v(xpg.xcapture.xsync1.s2)=0 v(xpg.xcapture.xsync2.s2)=0
+.ic v(xpg.xcapture.xsync1.s3)={vdd} v(xpg.xcapture.xsync2.s3)={vdd}
 
-* Free-running dividers from any flop state, reset low
-xclkc clk_mid clk_free vb 0 drive_large
-.ic v(clk_free)=0
+* Free-running dividers from any flop state, reset low, on their own inverted clock
+xclkc clk_mid clk_free_mid vb 0 drive_small
+xclkd clk_free_mid clk_free vb 0 drive_large
+.ic v(clk_free_mid)=0 v(clk_free)={vdd}
 xfree2 clk_free 0 q_free qb_free vd 0 tspc_div2
 xfree3 clk_free 0 p0_free p1_free p2_free vd 0 tspc_div3
 cfree2q q_free 0 18f
@@ -71,10 +77,11 @@ cfree2qb qb_free 0 18f
 cfree3p0 p0_free 0 18f
 cfree3p1 p1_free 0 18f
 cfree3p2 p2_free 0 18f
-.ic v(xfree2.fq_s3)={free2_q} v(xfree2.fqb_s3)={free2_qb}
-.ic v(xfree2.fq_s2)={vdd} v(xfree2.fqb_s2)={vdd}
-.ic v(xfree3.f0_s3)={free3_p0} v(xfree3.f1_s3)={free3_p1} v(xfree3.f2_s3)={free3_p2}
-.ic v(xfree3.f0_s2)={vdd} v(xfree3.f1_s2)={vdd} v(xfree3.f2_s2)={vdd}
+.ic v(xfree2.a_m)={free2_q} v(xfree2.a_s)={vdd-free2_q}
+.ic v(xfree2.b_m)={free2_qb} v(xfree2.b_s)={vdd-free2_qb}
+.ic v(xfree3.f0_m)={free3_p0} v(xfree3.f0_s)={vdd-free3_p0}
+.ic v(xfree3.f1_m)={free3_p1} v(xfree3.f1_s)={vdd-free3_p1}
+.ic v(xfree3.f2_m)={free3_p2} v(xfree3.f2_s)={vdd-free3_p2}
 
 * Bench drivers
 .subckt drive_small a y vdd vss
@@ -94,21 +101,21 @@ save q_free qb_free p0_free p1_free p2_free
 let half = vsup/2
 let step = 5e-12
 
-* Read a net's bit 250 ps before the edge that ends its period
-let bit_offset = per - 250e-12
+* Read the phases where the retime flops sample, 150 ps after each master rising edge
+let phase_offset = 150e-12
 
-* Capture edge of each word bit after its frame's slot 0
+* Slot of each word bit, and the offset after its slot's edge where its decision is read
 let slot = vector(8)
-let slot[0] = 2
-let slot[1] = 3
-let slot[2] = 4
-let slot[3] = 5
-let slot[4] = 6
-let slot[5] = 7
-let slot[6] = 3
-let slot[7] = 5
+let slot[0] = 0
+let slot[1] = 1
+let slot[2] = 2
+let slot[3] = 3
+let slot[4] = 4
+let slot[5] = 5
+let slot[6] = 0
+let slot[7] = 3
 
-echo "case,phase,div2_state,div3_state,first_coincidence,phase_errors,word_errors,result,free_state,free_errors" > reset_align.csv
+echo "case,phase,div2_state,div3_state,first_slot0,phase_errors,word_errors,result,free_state,free_errors" > reset_align.csv
 let failures = 0
 let startup_failures = 0
 let case = 0
@@ -126,11 +133,11 @@ while case lt 48
   alterparam div2_q=$&value
   let value = vsup*(1 - q_state)
   alterparam div2_qb=$&value
-  let value = vsup*(r_state ne 0)
+  let value = vsup*(r_state eq 2)
   alterparam div3_p0=$&value
-  let value = vsup*(r_state ne 1)
+  let value = vsup*(r_state eq 0)
   alterparam div3_p1=$&value
-  let value = vsup*(r_state ne 2)
+  let value = vsup*(r_state eq 1)
   alterparam div3_p2=$&value
   let value = vsup*(free_state % 2)
   alterparam free2_q=$&value
@@ -144,59 +151,68 @@ while case lt 48
   alterparam free3_p2=$&value
   reset
 
-  tran 5p 13.2n 0 100p uic
+  tran 5p 17.2n 0 100p uic
   linearize
+  let tclk0 = 0
   meas tran tclk0 when v(clk)=$&half rise=1 td=0.2n
+  if tclk0 lt 0.4e-9
+    echo "error: no master edge in case $&case"
+    quit 1
+  end
 
-  * Find the first period in which ph0 and phr are both high
+  * Find slot 0, the first edge from 3 on with ph1 and phd1 both high
   let first = 0
-  let edge = 9
+  let edge = 7
   while edge ge 3
-    let idx = floor((tclk0 + edge*per + bit_offset)/step + 0.5)
-    let both = (v(ph0)[idx] gt half) and (v(phr)[idx] gt half)
+    let idx = floor((tclk0 + edge*per + phase_offset)/step + 0.5)
+    let both = (v(ph1)[idx] gt half) and (v(phd1)[idx] gt half)
     if both
       let first = edge
     end
     let edge = edge - 1
   end
 
-  * Check every phase and the frame clock from edge 3 to edge 9
+  * Check every phase and the frame clock from slot 0 over more than a whole frame,
+  * the frame clock 100 ps before the end of each period because it falls 0.8 ns after
+  * its edge at slow
   let phase_errors = 0
   if first eq 0
     let phase_errors = 1
-  end
-  let edge = 3
-  while edge le 9
-    let idx = floor((tclk0 + edge*per + bit_offset)/step + 0.5)
-    let m = (edge - first + 10) % 6
-    let e0 = (m % 2) eq 0
-    let er = (m % 3) eq 1
-    let e1 = (m % 3) eq 2
-    let e2 = (m % 3) eq 0
-    let ef = (m eq 5) or (m le 1)
-    let got0 = v(ph0)[idx] gt half
-    let got1 = v(ph1)[idx] gt half
-    let gotr = v(phr)[idx] gt half
-    let gotd1 = v(phd1)[idx] gt half
-    let gotd2 = v(phd2)[idx] gt half
-    let gotf = v(clk_frame)[idx] gt half
-    let bad = (got0 ne e0) + (got1 eq e0) + (gotr ne er) + (gotd1 ne e1) + (gotd2 ne e2) + (gotf ne ef)
-    let phase_errors = phase_errors + bad
-    let edge = edge + 1
+  else
+    let edge = first
+    while edge le first + 7
+      let idx = floor((tclk0 + edge*per + phase_offset)/step + 0.5)
+      let late = floor((tclk0 + (edge + 1)*per - 100e-12)/step + 0.5)
+      let m = (edge - first) % 6
+      let e0 = (m % 2) eq 1
+      let er = (m % 3) eq 2
+      let e1 = (m % 3) eq 0
+      let e2 = (m % 3) eq 1
+      let ef = (m ge 4) or (m eq 0)
+      let got0 = v(ph0)[idx] gt half
+      let got1 = v(ph1)[idx] gt half
+      let gotr = v(phr)[idx] gt half
+      let gotd1 = v(phd1)[idx] gt half
+      let gotd2 = v(phd2)[idx] gt half
+      let gotf = v(clk_frame)[late] gt half
+      let bad = (got0 ne e0) + (got1 eq e0) + (gotr ne er) + (gotd1 ne e1) + (gotd2 ne e2) + (gotf ne ef)
+      let phase_errors = phase_errors + bad
+      let edge = edge + 1
+    end
   end
 
-  * Compare the word, once loaded, with the decisions at its capture edges
+  * Compare the first whole frame word with the decisions of its slots
   let word_errors = 8
-  if (first ge 4) and (first le 5)
-    let n0 = first - 4
+  if (first ge 3) and (first le 5)
     let expected = vector(8)
     let b = 0
     while b lt 8
       let slot_b = slot[b]
-      let idx = floor((tclk0 + (n0 + slot_b)*per)/step + 0.5)
-      if (b eq 6) or (b eq 7)
+      if b ge 6
+        let idx = floor((tclk0 + (first + slot_b)*per + 2.5e-9)/step + 0.5)
         let expected[$&b] = v(decr)[idx] gt half
       else
+        let idx = floor((tclk0 + (first + slot_b)*per + 1.9e-9)/step + 0.5)
         if (b % 2) eq 0
           let expected[$&b] = v(dec0)[idx] gt half
         else
@@ -205,7 +221,7 @@ while case lt 48
       end
       let b = b + 1
     end
-    let idx = floor((tclk0 + (first + 4)*per + bit_offset)/step + 0.5)
+    let idx = floor((tclk0 + (first + 8)*per + 0.2e-9)/step + 0.5)
     let got = vector(8)
     let got[0] = v(word0)[idx] gt half
     let got[1] = v(word1)[idx] gt half
@@ -220,9 +236,9 @@ while case lt 48
 
   * Check that the free-running dividers settle into their cycles
   let free_errors = 0
-  let edge = 3
-  while edge le 8
-    let idx = floor((tclk0 + edge*per + bit_offset)/step + 0.5)
+  let edge = 4
+  while edge le 9
+    let idx = floor((tclk0 + edge*per + phase_offset)/step + 0.5)
     let idx_next = idx + floor(per/step + 0.5)
     let q_now = v(q_free)[idx] gt half
     let q_next = v(q_free)[idx_next] gt half

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, against the specification only. Each finding below is a case that breaks the plan as first written, the fix that was folded into it, and the bench or run that now covers it. A run marked pending has not been built yet and stands in signoff/pending.
+The plan was reviewed before any circuit existed, against the specification only. Each finding below is a case that breaks the plan as first written, the fix that was folded into it, and the bench or run that now covers it. A run marked pending has not been built yet and stands in signoff/pending. R13 to R18 come from a second review, held after the first cut had been measured.
 
 .. list-table::
    :header-rows: 1
@@ -30,7 +30,7 @@ The plan was reviewed before any circuit existed, against the specification only
    * - R4
      - Dummies without comparator and sub-ADC loads, or opening before their channel, move the channel instant between n mod 6 classes by up to 2.5 ps.
      - Degrades function and skew rows
-     - Every hold node carries 200 fF, a comparator and a 50 fF sub-ADC load; dummy paths get a fixed extra delay beyond the code range plus three sigma.
+     - Every hold node carries 200 fF, a comparator and a 50 fF sub-ADC load; dummy paths got a fixed extra delay, which R14 replaced.
      - top bench, row class_spread: one delay fitted per n mod 6 class.
    * - R5
      - kT/C plus 0.25 mV of comparator noise gives 0.32 to 0.37 mV of channel noise, above the 0.30 mV the calibration needs.
@@ -72,3 +72,33 @@ The plan was reviewed before any circuit existed, against the specification only
      - Minor
      - A 3.5 GHz target; the calibration and skew benches are kept near 2 and 0.8 minutes a run.
      - Timed CI run: 409 CPU minutes against 200, most of it the 60 clock_skew runs at 3.5 minutes each, so the budget is pending.
+   * - R13
+     - The first cut's sampling instant lay about 600 ps after the master edge, through the retime flop, a 350 ps loaded stage of 1u/2u devices, a pulse gate and the tah's clock inverters, and spread 14.5 ps rms channel to reference at tt.
+     - Blocks skew_before_calibration and the delay range
+     - The master edge itself samples, through the spine buffer, the sampler's delay line and its edge gate. The retime flop, clocked by its sampler's delayed clock, only enables the path, and the dividers count on the falling edge.
+     - clock_skew bench, 20 samples at every corner, with each channel's figure split into line, edge gate, switch and sampler parts; the stage table in the design notes.
+   * - R14
+     - Dummies with a fixed extra delay close 57 ps after the channel in two classes of three, which moves the channel's instant by 0.4 to 1.8 ps between classes.
+     - Degrades function rows and image
+     - Dummy paths are exact replicas of the reference path.
+     - top bench, row class_spread at tt, slow and fast.
+   * - R15
+     - A 50 ps loaded node with a slow output edge adds 0.54 to 0.63 ps channel to reference in the next stage alone.
+     - Blocks skew_before_calibration
+     - Stages near 30 ps built from separate instances, and one stage table.
+     - Stage table in the design notes, from clock_skew samples at tt.
+   * - R16
+     - Every delay line and driver input now toggles at 800 MHz, which puts the clock path near 1.7 mW.
+     - Blocks power if the estimate is low
+     - Decision capture and the frame clock sit on their own supply pin (vddl), which the power bench reads apart.
+     - power bench, row power, with logic_mw printed beside it.
+   * - R17
+     - The benches as first built take 246 to 323 CPU minutes, and some single runs exceed 20 minutes.
+     - Degrades the CI time
+     - At most 200 CPU minutes in all and 20 a run.
+     - Timed CI run; the README gives each bench's CPU time. Pending while the total stays above 200.
+   * - R18
+     - The bootstrap plate dipped at track start, so MBZ carried 1.30 V at tt and 1.40 V at fast across its gate oxide.
+     - Degrades reliability
+     - A plate-lift pair from the input at track start, and a row on the worst oxide voltage of any device.
+     - oxide bench, row oxide_stress at tt, slow and fast.

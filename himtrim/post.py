@@ -14,6 +14,8 @@ from himtrim.measure import (
 
 TONE_HZ = 390.625e6
 TONE_AMPLITUDE = 0.3
+COMMON_MODE = 0.6
+TURN_OFF_OVERDRIVE = 0.45
 
 
 def emit(name, value):
@@ -95,10 +97,33 @@ def post_sfdr(arguments):
 
 
 def post_clock_skew(arguments):
-    _, _, _, fits = sampled(arguments)
+    data, level, _, fits = sampled(arguments)
     for channel, skew in channel_skews(fits, arguments.tone).items():
         print(f"channel {channel} minus reference: {skew * 1e12:.3f} ps")
         emit("channel_to_reference_ps", skew * 1e12)
+
+    # Compare with the track edges at the coincident instants
+    time, reference = waves.need(data, "time", "trackr")
+    for channel in ("0", "1"):
+        offsets = waves.paired_fall_offsets(time, data["track" + channel], reference, level, arguments.settle)
+        print(f"channel {channel} track edge minus reference track edge: {np.mean(offsets) * 1e12:.3f} ps over {offsets.size} pairs")
+        emit("track_edge_skew_ps", np.mean(offsets) * 1e12)
+
+    # Split the skew into the clock path's stages
+    skews = channel_skews(fits, arguments.tone)
+    for channel in ("0", "1"):
+        stages = waves.coincident_stages(data, channel, level, arguments.settle, COMMON_MODE + TURN_OFF_OVERDRIVE)
+        sampler = skews[channel] - stages["line"] - stages["edge"] - stages["switch"]
+        print(f"channel {channel} minus reference by stage over {stages['pairs']} pairs (ps): "
+              f"line {stages['line'] * 1e12:.3f}, edge gate {stages['edge'] * 1e12:.3f}, "
+              f"switch {stages['switch'] * 1e12:.3f}, sampler {sampler * 1e12:.3f}; "
+              f"spine to switch {stages['path'] * 1e12:.1f} ({stages['line_delay'] * 1e12:.1f} line, "
+              f"{stages['edge_delay'] * 1e12:.1f} edge gate, {stages['switch_delay'] * 1e12:.1f} switch)")
+        emit("stage_line_ps", stages["line"] * 1e12)
+        emit("stage_edge_ps", stages["edge"] * 1e12)
+        emit("stage_switch_ps", stages["switch"] * 1e12)
+        emit("stage_sampler_ps", sampler * 1e12)
+        emit("spine_to_switch_ps", stages["path"] * 1e12)
 
 
 BENCHES = {

@@ -9,6 +9,7 @@ from himtrim.measure import MeasureError, fit_sine, sfdr_db, worst
 
 PERIOD = 1.25e-9
 READ_BEFORE_HOLD_END = 100e-12
+CHANNEL_HOLD = 1.5 * PERIOD
 SAMPLERS = ("0", "1", "r")
 
 
@@ -61,12 +62,15 @@ def crossings(time, value, level, edge):
 
 # Samples of one sampler
 
-def samples(waves, sampler, level, settle):
+def samples(waves, sampler, level, settle, longest_hold=CHANNEL_HOLD):
     """Held values of one sampler with the master edge that sampled each.
 
     A sampler holds from a falling edge of its track to the next rising edge. Its
-    sample is read 100 ps before the hold ends and is credited to the last master
-    rising edge before the hold began.
+    sample is read 100 ps before the hold ends, or before longest_hold has passed if
+    that comes first, and is credited to the last master rising edge before the hold
+    began. The reference holds for 2.5 periods against a channel's 1.5, and is read
+    after the channel's hold so that the switch's feedthrough of the input after the
+    instant enters both alike.
     """
     time, master, track, held = need(waves, "time", "master", "track" + sampler, "hold" + sampler)
     edges = crossings(time, master, level, "rise")
@@ -81,7 +85,7 @@ def samples(waves, sampler, level, settle):
         later = rises[rises > start]
         if later.size == 0:
             break
-        read = later[0] - READ_BEFORE_HOLD_END
+        read = min(later[0], start + longest_hold) - READ_BEFORE_HOLD_END
         if read <= start:
             raise MeasureError(f"sampler {sampler}: hold at {start:.4e} s is shorter than the read offset")
         before = np.nonzero(edges < start)[0]
@@ -124,6 +128,83 @@ def wrap_delay(delay, frequency):
     period = 1.0 / frequency
     return (delay + period / 2) % period - period / 2
 
+
+
+def paired_fall_offsets(time, first, second, level, settle, window=100e-12):
+    """Falls of first minus the falls of second that lie within window of them, after settle."""
+    falls = crossings(time, first, level, "fall")
+    falls = falls[falls > settle]
+    others = crossings(time, second, level, "fall")
+    if falls.size == 0 or others.size == 0:
+        raise MeasureError("no falling edges to pair")
+    offsets = []
+    for fall in falls:
+        nearest = others[np.argmin(np.abs(others - fall))]
+        if abs(nearest - fall) <= window:
+            offsets.append(fall - nearest)
+    if not offsets:
+        raise MeasureError(f"no falls within {window:.1e} s of each other")
+    return np.array(offsets)
+
+
+def last_before(times, limit, label):
+    earlier = times[times < limit]
+    if earlier.size == 0:
+        raise MeasureError(f"no {label} before {limit:.4e} s")
+    return earlier[-1]
+
+
+def first_after(times, limit, label):
+    later = times[times > limit]
+    if later.size == 0:
+        raise MeasureError(f"no {label} after {limit:.4e} s")
+    return later[0]
+
+
+def stage_times(waves, sampler, hold, level, gate_level):
+    """Delayed-clock rise before a hold edge, the hold edge, and the switch gate's fall after it."""
+    time, clock, gate = need(waves, "time", "clk" + sampler, "gate" + sampler)
+    rise = last_before(crossings(time, clock, level, "rise"), hold, f"delayed clock rise of sampler {sampler}")
+    fall = first_after(crossings(time, gate, gate_level, "fall"), hold, f"switch gate fall of sampler {sampler}")
+    return rise, hold, fall
+
+
+def coincident_stages(waves, channel, level, settle, gate_level=None, window=100e-12):
+    """Channel minus reference time of each clock-path stage at their coincident hold edges.
+
+    Returns the mean over the coincident pairs of the delayed clock's rise ("line"), the
+    track fall ("edge") and the switch gate's fall ("switch"), each as a difference from
+    the previous stage, the channel's own spine-to-gate delay ("path") and its three
+    stage delays ("line_delay", "edge_delay", "switch_delay"). The switch
+    turns off where its gate falls through gate_level (level unless given).
+    """
+    if gate_level is None:
+        gate_level = level
+    time, spine, track, reference = need(waves, "time", "spine", "track" + channel, "trackr")
+    spine_rises = crossings(time, spine, level, "rise")
+    falls = crossings(time, track, level, "fall")
+    falls = falls[falls > settle]
+    references = crossings(time, reference, level, "fall")
+    rows = []
+    for fall in falls:
+        if references.size == 0:
+            break
+        partner = references[np.argmin(np.abs(references - fall))]
+        if abs(partner - fall) > window:
+            continue
+        mine = stage_times(waves, channel, fall, level, gate_level)
+        theirs = stage_times(waves, "r", partner, level, gate_level)
+        tap = last_before(spine_rises, mine[0], "spine rise")
+        rows.append([mine[0] - theirs[0], (mine[1] - theirs[1]) - (mine[0] - theirs[0]),
+                     (mine[2] - theirs[2]) - (mine[1] - theirs[1]), mine[2] - tap,
+                     mine[0] - tap, mine[1] - mine[0], mine[2] - mine[1]])
+    if not rows:
+        raise MeasureError(f"channel {channel}: no hold edge coincides with the reference")
+    means = np.mean(np.array(rows), axis=0)
+    names = ("line", "edge", "switch", "path", "line_delay", "edge_delay", "switch_delay")
+    result = dict(zip(names, means))
+    result["pairs"] = len(rows)
+    return result
 
 # Decisions in the frame word
 

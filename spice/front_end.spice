@@ -10,11 +10,11 @@
 + trim1[6] trim1[5] trim1[4] trim1[3] trim1[2] trim1[1] trim1[0]
 + trimr[6] trimr[5] trimr[4] trimr[3] trimr[2] trimr[1] trimr[0]
 + hold0p hold0n hold1p hold1n clk0 clk1
-+ word[7] word[6] word[5] word[4] word[3] word[2] word[1] word[0] clk_frame vdd vss
++ word[7] word[6] word[5] word[4] word[3] word[2] word[1] word[0] clk_frame vdd vddl vss
 
 * Phases and decision capture
 xphase clk rst_n dec0 dec1 decr ph0 ph1 phr phd1 phd2
-+ word[7] word[6] word[5] word[4] word[3] word[2] word[1] word[0] clk_frame vdd vss phase_gen
++ word[7] word[6] word[5] word[4] word[3] word[2] word[1] word[0] clk_frame vdd vddl vss phase_gen
 
 * Samplers, comparators and their clock path
 xcore inp inn clk ph0 ph1 phr phd1 phd2

@@ -159,3 +159,64 @@ def test_decision_word_needs_frame_clock():
     del data["frame"]
     with pytest.raises(MeasureError, match="frame"):
         waves.decision_misses(data, records, 0.6, settle=0.0)
+
+
+def test_paired_falls_give_signed_offsets():
+    time = np.arange(0, 12e-9, STEP)
+    early = square(time, [1e-9, 5e-9, 9e-9], 1e-9)
+    late = square(time, [1.003e-9, 5.003e-9, 7e-9], 1e-9)
+    offsets = waves.paired_fall_offsets(time, late, early, 0.6, 0.0)
+    assert offsets == pytest.approx([3e-12, 3e-12], abs=1e-14)
+    assert waves.paired_fall_offsets(time, early, late, 0.6, 0.0) == pytest.approx([-3e-12, -3e-12], abs=1e-14)
+
+
+def test_paired_falls_need_a_pair():
+    time = np.arange(0, 6e-9, STEP)
+    first = square(time, [1e-9], 1e-9)
+    second = square(time, [3e-9], 1e-9)
+    with pytest.raises(MeasureError):
+        waves.paired_fall_offsets(time, first, second, 0.6, 0.0)
+    with pytest.raises(MeasureError):
+        waves.paired_fall_offsets(time, first, np.zeros_like(time), 0.6, 0.0)
+
+
+def test_coincident_stages_split_the_skew():
+    print("waves: stage split of a channel 2 ps late in its line and 1 ps early at its switch")
+    time = np.arange(0, 14e-9, STEP)
+    vdd = 1.2
+    edges = np.array([1.25e-9, 6.25e-9, 11.25e-9])
+    data = {"time": time, "spine": square(time, edges - 100e-12, 0.6e-9)}
+    for sampler, late_line, late_switch in (("0", 2e-12, -1e-12), ("r", 0.0, 0.0)):
+        data["clk" + sampler] = square(time, edges + late_line, 0.6e-9)
+        data["track" + sampler] = square(time, edges - 0.6e-9 + 30e-12 + late_line, 0.6e-9)
+        data["gate" + sampler] = square(time, edges - 0.6e-9 + 80e-12 + late_line + late_switch, 0.6e-9)
+    stages = waves.coincident_stages(data, "0", vdd / 2, 0.0)
+    assert stages["pairs"] == 3
+    assert stages["line"] == pytest.approx(2e-12, abs=1e-14)
+    assert stages["edge"] == pytest.approx(0.0, abs=1e-14)
+    assert stages["switch"] == pytest.approx(-1e-12, abs=1e-14)
+    assert stages["path"] == pytest.approx(181e-12, abs=1e-14)
+    assert stages["line_delay"] == pytest.approx(102e-12, abs=1e-14)
+    assert stages["edge_delay"] == pytest.approx(30e-12, abs=1e-14)
+    assert stages["switch_delay"] == pytest.approx(49e-12, abs=1e-14)
+
+
+def test_coincident_stages_need_the_gate_record():
+    time = np.arange(0, 4e-9, STEP)
+    data = {"time": time, "spine": square(time, [1e-9], 0.6e-9), "track0": square(time, [1e-9], 0.6e-9),
+            "trackr": square(time, [1e-9], 0.6e-9), "clk0": square(time, [1e-9], 0.6e-9)}
+    with pytest.raises(MeasureError, match="gate0"):
+        waves.coincident_stages(data, "0", 0.6, 0.0)
+
+
+def test_long_hold_is_read_after_a_channel_hold():
+    print("waves: a reference hold is read 1.775 ns after its instant, not at its own end")
+    time = np.arange(0, 8e-9, STEP)
+    master = square(time, np.arange(7) * PERIOD, PERIOD / 2)
+    track = square(time, [1.0e-9], 0.25e-9)
+    held = np.where(time > 1.25e-9 + 2.0e-9, 0.05, 0.0)
+    data = {"time": time, "master": master, "trackr": track + square(time, [5.0e-9], 0.25e-9), "holdr": held}
+    record = waves.samples(data, "r", 0.6, settle=0.0)
+    assert record["held"][0] == pytest.approx(0.0)
+    record = waves.samples(data, "r", 0.6, settle=0.0, longest_hold=10e-9)
+    assert record["held"][0] == pytest.approx(0.05)

@@ -16,10 +16,11 @@ Himtrim is a two-way time-interleaved, 800 MS/s differential track-and-hold fron
                 └────── decision_capture ──── word[7:0], clk_frame
    track/strobe ▲           ▲           ▲          ▲          ▲
              ┌──┴───────────┴───────────┴──────────┴──────────┴──┐
-             │ clock_path: retime_flop → delay_line → switch_driver │
+             │ clock_path: spine_buffer → delay_line → switch_driver │
+             │             retime_flop enables each path          │
              └──▲──────────────────────────▲──────────────────────┘
      dcode0, dcode1                 ph0 ph1 phr phd1 phd2
-                               tspc_div2, tspc_div3 ◄── clk, rst_n
+                    phase_gen: tspc_div2, tspc_div3 ◄── clk, rst_n
 ```
 
 ## Results
@@ -99,8 +100,8 @@ Run the tests (measurement code, then every bench at every corner through signof
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf cells: tah, comparator, delay_line, retime_flop, switch_driver, dummy_delay, tspc_div2, tspc_div3, decision_capture, adc_load, clock_buffer |
-| spice/ | levels above the leaves: clock_path, phase_gen, sampler_core, front_end |
+| xschem/ | leaf cells: tah, comparator, delay_line, retime_flop, switch_driver, spine_buffer, tspc_div2, tspc_div3, clock_inverter, adc_load, clock_buffer, and the logic leaves tspc_flop, logic_inverter, logic_nand, logic_mux |
+| spice/ | levels above the leaves: clock_path, decision_capture, phase_gen, sampler_core, front_end |
 | benches/ | ngspice decks and their shared harness files |
 | himtrim/ | fit, spectrum and sweep figures from bench data |
 | signoff/ | the configuration, the locked limits and the pending list |

@@ -16,6 +16,40 @@ Each entry is a design failure met while building Himtrim, with its cause and th
 
 **The dummy extra delay was too long.** The first pair gave about 200 ps, which moves the dummy instant far from its channel. The pair now adds 57 ps at tt, above the code range plus three sigma.
 
+## Direct sampling path
+
+The sampling edge now runs from the clk pin through the spine buffer, the sampler's delay line and the edge gate of its switch driver to the track-and-hold. The retime flop, clocked by the delayed clock, only sets the enable, and a second flop, clocked on the delayed clock's falling edge, arms the strobe for the high half that follows an enabled window.
+
+**The edge gate took 49 ps.** Four 1u pull-downs drove the 36u clock pin of the track-and-hold and its wire (clock_skew deck at tt without mismatch, scratch). Eight separate 1u pull-downs take 35 ps.
+
+**The spine slowed every line.** The 8u/4u clock_buffer drove five line inputs and 25 fF, and the path from the spine to the switch took 206 ps at tt against 200 ps. A spine buffer ending in 16u/8u brought it to 187 to 191 ps (clock_skew, four samples at tt).
+
+**The track window opened late at slow.** The series 8u PMOS of the edge gate took 152 ps to raise the track pin at slow, 0 C, on top of the line's late falling edge. 16u and 12u PMOS take 116 ps (scratch probe of one path at slow).
+
+**The delay step grew in the clock path.** The cell bench gave 0.59 ps as the largest step at ss, 105 C, but the whole path gave 0.64 to 0.78 ps there (delay_line bench at slow, 105 C), because the restoring stage and the edge gate follow the loaded node's slope, which changes with code. The units went from 0.52u to 0.40u long.
+
+**The strobe ended before a small decision resolved.** The first strobe lasted for the delayed clock's high half, about 620 ps, and the top bench at tt found 2 of 96 frame-word bits that carried the previous decision, at held values of -2.3 and +4.6 mV. The comparator needs about 750 ps at tt and 460 ps at fast to resolve 4 mV (scratch probe of one path with an input that alternates between +4 and -4 mV). The strobe now comes from a third flop, which takes the enable on the delayed clock's rising edge, and lasts until that clock's next rising edge, 1.18 ns at tt. It ends 475 ps before the track opens again at tt and 384 ps at slow.
+
+**The first sample after reset is wrong.** The dividers rest in the state before slot 0 while reset is held, so channel 0 and the reference stay enabled, their strobe flops hold the enable, and their comparators stay in evaluation until the first real sample. That sample then carries a 10 mV error and the previous decision (top bench at tt, edge 5). The top bench skips the first frame after reset, 7.5 ns, and the calibration logic must ignore the first frame word. Resetting the strobe flops with the dividers would remove it and is not done yet.
+
+**The comparator does not resolve 4 mV within 1.1 ns at slow.** Its input pair works near weak inversion for the trim step, so the integration nodes fall at about 1.2 mV/ps at slow and the latch starts to regenerate only 600 ps after the strobe rises (scratch probe at slow). Twice the latch width gave no gain at tt. The comparator's previous decision then stays in its output latch, which the top bench at slow counts as a capture error. This is not fixed.
+
+**The line spread 0.70 ps channel to reference at tt.** Eight samples of the clock_skew deck at tt split the channel-to-reference sigma of 1.46 ps into 0.70 ps in the line, 0.52 ps in the edge gate, 0.45 ps in the switch and 0.50 ps in the sampler. Six separate 2u/0.6u drivers and two 2u/0.26u pull-downs in the restoring stage, with four times the area, brought the line to 0.60 ps and the total to 1.31 ps, but the drivers put about 300 fF on the spine and the path from the spine to the switch grew to 215 ps. A spine buffer ending in 32u/16u brought it back to 201 ps and the sigma to 1.16 ps, but the sharper input edge cut the range above mid-code at ff, 0 C to 6.05 ps (delay_line bench), so the spine stays at 16u/8u and the path is about 15 ps over its 200 ps budget.
+
+**Stage table.** Eight mismatch samples of the clock_skew deck at tt, both channels (16 values), split each channel's skew against the reference at their coincident instants. The delays are those of channel 0 in sample 1; the switch turns off where its gate falls through 1.05 V.
+
+| Stage | Delay | Mean, channel minus reference | Sigma |
+|---|---|---|---|
+| Line, spine to delayed clock | 100.7 ps | -0.21 ps | 0.48 ps |
+| Edge gate, delayed clock to track pin | 36.5 ps | -0.07 ps | 0.35 ps |
+| Switch, track pin to gate at 1.05 V | 63.0 ps | +0.19 ps | 0.64 ps |
+| Sampler, gate to fitted instant | | -1.51 ps | 0.34 ps |
+| Whole, fitted | 200.2 ps from the spine | -1.60 ps | 1.16 ps |
+
+The path from the spine to the switch takes 199.6 to 203.1 ps over the samples, against 200 ps. The sigma of 1.16 ps is above the 0.8 ps design target. The line and the switch carry most of it. The whole is larger than the 0.94 ps quadrature sum of its parts, so the stages' errors are partly correlated, as a slow line also gives the edge gate a slower input.
+
+**The channels sample 1.2 to 1.5 ps before the reference without mismatch.** The hold edges and the switch gates of a channel and the reference fall within 0.05 ps of each other at every coincident instant, and their bootstrap capacitors hold the same 1.198 V (clock_skew deck and a scratch probe at tt). The difference lies in the sampler itself. Reading the reference after a channel's hold length instead of at the end of its own moved it by only 0.1 ps. A reference that samples every second edge, like a channel, halved it at 180 MHz (scratch run), so the sampling rate is a likely part of the cause. This is not fixed.
+
 ## Track-and-hold
 
 **The bootstrap bottom plate went to -0.45 V at track start.** The gate node was charged from the bootstrap capacitor while the bottom plate still floated, which put 1.65 V across two gate oxides. The bottom-plate pull-down is now released from a delayed clock, the gate-charging PMOS shrank to 3u and the top-plate recharge PMOS grew to 6u.
@@ -95,3 +129,72 @@ Each entry is a design failure met while building Himtrim, with its cause and th
 **A 12u MPG with a 1u control pull-up stayed on at the hold edge** and fed the falling gate from the boosted top plate (about -60 dBc of third harmonic). MZU is now 3u.
 
 **MBZ sees 1.30 V gate to plate at tt and 1.40 V at fast for 30 to 50 ps a cycle.** The plate dips to -0.1 V at track start. The first cut had 1.26 V on the same device. This short overstress of about 0.1 V is not fixed yet.
+
+## Track-and-hold oxide stress
+
+**The gate charge still came through the plate pull-down.** At track start the top plate charges the switch gate, and the bottom plate must supply the same charge while MBZ and MBD still ground it, so the plate dipped to -0.09 V at fast and MBZ saw 1.40 V gate to drain (scratch run of one track-and-hold at fast, inn = 0.45 V). A series pair now lifts the plate from the input at track start. MLC closes on clk and MLI opens five stages later on clkb_late, so nothing that touches the input switches at the hold edge. With MLC at 4u and MLI at 8u the plate stays at -0.015 V or above, and MBZ sees 1.23 V at tt and 1.34 V at fast in the front end (oxide bench). What is left at fast is the plate's small dip plus the overshoot of clkbd, described below.
+
+**Separate instances slowed the hold edge by 9 ps.** Four 1u NMOS and four 2u PMOS for the clock inverter and four 2u devices for each pull-down gave 81.7 ps from the clk pin to turn-off at tt, against 72.6 ps for the fingered devices. Each single-finger instance carries its own drain and narrow fingers drive less. Two fingers an instance and half as much width again (1.5u and 3u in the inverter, 3u in the pull-down) give 69.5 ps at tt (52.8 ps at fast, against 58.4) with the plate lift in place. At slow the turn-off takes 106.2 ps against 102.3, and 161 ps against 145 ps from the input of the clock driver, because clk now carries 36u of gate against 22u, 8u of it on MLC. This is not fixed (scratch pair bench of two copies on one 8u/4u driver).
+
+**Inverter edges overshoot the rails at fast.** A fast input edge feeds through the gate-drain capacitance and pushes the output 15 to 75 mV beyond the rail for a few picoseconds. At fast the supply is already 1.32 V, so the delay chain of the track-and-hold (MDA to MDD) and every other inverter of the front end exceed 1.32 V gate to drain or gate to source there. This is not fixed.
+
+**The boosted devices carry their gate voltage to the bulk.** MS, MBI and MZG sit on a substrate bulk while their gate rides at the input plus about 1.1 V, which is 1.78 V gate to bulk at tt. Their channel is inverted at that moment, so the oxide itself sees the gate to channel voltage of about 1.1 V, but a figure that counts gate to bulk is set by these devices in every sampler.
+
+## Phase generator on the falling edge
+
+**True-single-phase dividers behind a clock inverter moved the phases 360 to 410 ps after the master falling edge at slow.** The first stage's output floats high while the clock is high, and the large evaluation device's gate dragged it down to 0.6 V as its source fell, so the precharged node discharged slowly. With the clock device on top instead, the precharged node drooped to 0.67 V by charge sharing and the output rose as slowly (scratch probe of phase_gen at slow). The dividers now use static master-slave flops whose slave gate drives the phase line through one inverter, which gives 252 to 386 ps at slow (capture bench, slow). The cells keep the names tspc_div2 and tspc_div3.
+
+**The phases still miss the 400 ps window around the master rising edge at tt and slow.** One clock inverter from the pin, at most 9 fF so that the pin stays at 14 fF with its wire, takes 66 ps at tt and 97 ps at slow to drive about 30 fF of divider clock, and the slave node then needs the local complement clock before it rises. The phases move 161 to 242 ps after the falling edge at tt, 252 to 386 ps at slow and 114 to 165 ps at fast, so the nearest phase edge lies 383 ps, 239 ps and 460 ps from a rising edge. capture.phase_errors counts every period at tt and slow for this reason, while the logical pattern is right at every edge.
+
+**Capture edges.** Each channel decision is loaded on the master falling edge after the next rising edge, n + 1.875 ns, and each reference decision on the second rising edge after its own, n + 2.5 ns, both through the capture's local clock delay d. The margins below are from the master edge, before d is added to the first column and taken from the second.
+
+| Decision | Valid at slow | Valid at fast | Capture edge | Margin after valid, slow | Margin before next strobe |
+|---|---|---|---|---|---|
+| Channel | n + 0.9 to n + 2.65 ns | n + 0.35 to n + 2.65 ns | n + 1.875 ns | 0.975 ns | 0.775 ns |
+| Reference | n + 0.9 to n + 3.9 ns | n + 0.35 to n + 3.9 ns | n + 2.5 ns | 1.6 ns | 1.4 ns |
+
+The rising edge n + 1.25 ns would leave 0.35 ns at slow and the rising edge n + 2.5 ns only 0.15 ns before a channel's next strobe. The word loads as clk_frame falls after the rising edge of slot 1, between the last channel load at slot 0 plus half a period and the first reload of slot 0 half a period later, so no second hold flop is needed. The dividers reset to the state of n mod 6 = 5, so slot 0 follows the first count by half a period.
+
+**The word check at slow counted 21 wrong bits, all in the first period of a frame.** clk_frame falls about 0.8 ns after the master edge at slow, and the bench read the word from 0.75 ns after that edge, while it was still changing (capture bench, slow). The bench now checks each word from 0.3 ns after clk_frame's own falling edge until that edge a frame later, which is the word's specified window.
+
+**The reset bench failed 12 of 48 cases at tt on its own decision timing.** Its reference decisions changed 1.4 ns after every edge, so a bit lived only 0.1 ns past the second rising edge that loads it, and the capture's local clock is slower than that at tt. The cases where reset made edge 4 slot 0 read the next bit in two word bits (reset_align at tt, before the fix). The channel and reference decisions now change 1.3 ns and 1.9 ns after each edge, which leaves more than 0.5 ns on both sides of every load edge, and the word is compared with the decision read in the middle of that span.
+
+**The reset bench released the synchronizer at once at slow.** It started each synchronizer flop with its precharged node high, but the flops now run on the inverted master clock, which is high at the start, so the third stage evaluated to a released reset and the dividers ran on from their start states (first slot 0 anywhere from edge 0 to edge 7, reset_align at slow). The bench now starts each synchronizer flop evaluated with the reset held.
+
+**clk_frame falls 0.8 ns after its master edge at slow.** It passes the capture's local clock inverters, the frame flop and two inverters, which gives 807 ps at slow, 519 ps at tt and 366 ps at fast (capture bench). A read in the middle of the period found the old value at slow, so both benches read clk_frame 100 ps before the end of each period. The logic reads the word on the rising edge, three periods from either word change, so the delay stays.
+
+**reset_align takes 11.6 to 12.3 CPU minutes a corner.** Each case needs 17.2 ns, because the first whole frame word loads seven periods after slot 0, and the whole phase generator with the free-running dividers is about 520 devices, so a case costs about 15 CPU seconds. This misses the 3 minute aim and is not fixed.
+
+**The dividers and their clock buffer draw 223 uW at tt against the 0.2 mW budget.** The capture bench reads 223 uW on vdd and 157 uW on the logic supply at tt, 174 and 124 uW at slow, and 290 and 216 uW at fast. Five master-slave flops with their local complement clocks switch every period. This is not fixed.
+
+## Delay line for the direct sampling path
+
+**The four-inverter line was far too slow to match.** Its loaded node of 1u/2u devices took about 350 ps, so a 1 to 2.6% spread a stage gave several ps of skew. The cell is now two inversions. Six separate 1u/0.3u NMOS pull the loaded node n1 down on the sampling edge, and six separate 2u PMOS restore it to out. The scratch cell bench (tests/cases/delay_line_cell.sp, 20 fF and two 2u/1u inverters on out, an 8u/4u source) gives 78.9 ps at tt and mid-code, 46.1 ps of it in the loaded stage and 32.7 ps in the restoring stage.
+
+**Short units gave too little step for the load they put on n1.** The step a unit adds is its on-off difference over the driver current, while the loaded delay is the whole node capacitance over the same current, and a 0.4u/0.26u unit carries an off-state capacitance near 40% of its on-state one. At tt it needed 68 ps of loaded delay for a 0.6 ps step (scratch probe of the line at tt). Units of 0.15u by 0.55u carry far less overlap against their channel, and give steps of 0.39 to 0.43 ps at 46 ps.
+
+**Thick-oxide units compressed the step but made the line slow.** 0.5u/0.45u sg13_hv_nmos units form their channel only in the upper part of the swing, and gave a slow-to-fast ratio of 1.27 on the 31 to 32 step. Their off-state capacitance is as large as their step, so the loaded stage took 69 ps and the cell 109 ps at tt, and the difference of two copies spread 1.17 ps over 16 samples (scratch probes at tt, ff at 0 C and ss at 105 C). The core units are used instead.
+
+**A weak pull-up left n1 short of the rail at ss, 1.08 V, 105 C.** With one 1u driver PMOS the track edge took 580 ps, the next sampling edge started from below the rail, and the range above mid-code fell to 1.4 ps (scratch probe at slow, 105 C). Two 2u PMOS recover n1 within 460 ps at that point.
+
+**A single small NMOS in the restoring stage spread the edge.** Its threshold shift on the slow n1 edge gave 0.62 ps of a 1.17 ps difference between two copies (scratch probe, 16 samples at tt). The pull-down is now two separate 0.5u/0.5u NMOS, weak enough to barely fight the PMOS, and the restoring stage spreads 0.31 ps.
+
+**The weak pull-down closed the track window at slow.** In the clock path the delayed clock fell 800 ps after the master falling edge at slow, 0 C, so the track pin was high for only 135 ps of its 625 ps and sfdr read 56.1 dB at slow (sfdr bench at slow). Two 1u/0.13u pull-downs and two 4u pull-ups on n1 move that edge to 190 ps and give a 484 ps window at slow, 0 C (scratch probe of one path). The stronger pull-down fights the sampling edge and raised the largest step at ss, 105 C to 0.631 ps, so the units are now 0.52u long instead of 0.55u. The cell bench then gives 0.591 ps as the largest step at ss, 105 C and 8.51 ps above mid-code at ff, 0 C. The table below is for the earlier sizes.
+
+| Point | Below mid-code | Above mid-code | Steps | Delay at mid-code |
+|---|---|---|---|---|
+| ff, 1.32 V, 0 C | 10.03 ps | 8.97 ps | 0.281 to 0.331 ps | 55.2 ps |
+| ff, 1.32 V, 105 C | 11.67 ps | 10.36 ps | 0.323 to 0.386 ps | 64.0 ps |
+| tt, 1.2 V, 0 C | 12.58 ps | 11.67 ps | 0.371 to 0.408 ps | 76.1 ps |
+| tt, 1.2 V, 27 C | 13.24 ps | 12.18 ps | 0.385 to 0.430 ps | 78.9 ps |
+| tt, 1.2 V, 105 C | 14.87 ps | 13.30 ps | 0.415 to 0.489 ps | 86.3 ps |
+| ss, 1.08 V, 0 C | 14.71 ps | 13.64 ps | 0.432 to 0.473 ps | 111.7 ps |
+| ss, 1.08 V, 105 C | 18.00 ps | 16.40 ps | 0.514 to 0.584 ps | 120.2 ps |
+
+**The slow-to-fast step ratio is 2.08, against an aim of 1.8.** The largest step at ss, 105 C is 0.584 ps, 0.016 ps inside the row, and the smallest at ff, 0 C is 0.281 ps. The units form their channel over most of the swing at every corner, so they compress little. This is not fixed.
+
+**Two copies from one source differ by 0.65 ps rms at tt, against an aim of 0.5 ps.** 16 samples give 0.51 ps in the loaded stage and 0.31 ps in the restoring stage (scratch match bench). The six 1u/0.3u drivers dominate. This is not fixed.
+
+**The line draws 132 fF of switched capacitance from its supply at tt,** which includes the 20 fF and the two inverters on out, and its input adds about 39 fF to the source. This is not fixed against the 150 fF aim.
+
+**A code change moves the edge it lands on.** A change ending just before the sampling edge, with n1 still high, shifts that edge by up to 6.3 ps at tt and 11.3 ps at ss, 105 C for 0 to 63, and by up to 0.76 ps for the 31 to 32 carry. The next edge, one period later, matches a line held at the new code (scratch settle bench at tt and at slow, 105 C). The calibration logic must therefore change codes away from the sampling edge, or ignore the edge that follows a change.
