@@ -23,6 +23,25 @@ Himtrim is a two-way time-interleaved, 800 MS/s differential track-and-hold fron
                     phase_gen: tspc_div2, tspc_div3 ◄── clk, rst_n
 ```
 
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| inp, inn | in | Differential input from a 50 ohm source a side, common mode 0.6 V, full scale 0.6 Vppd |
+| clk | in | 800 MHz master clock, CMOS levels |
+| rst_n | in | Reset, low active, synchronized on the chip |
+| dcode0[5:0], dcode1[5:0] | in | Delay codes of channels 0 and 1, mid-code 32 |
+| trim0[6:0], trim1[6:0], trimr[6:0] | in | Offset trims of the channel and reference comparators, mid-code 64 |
+| hold0p, hold0n, hold1p, hold1n | out | Held voltages to the sub-ADCs, each loaded by 50 fF |
+| clk0, clk1 | out | Hold-phase clocks for the sub-ADCs |
+| word[7:0] | out | Decisions of one frame, stable for a whole frame |
+| clk_frame | out | 133.33 MHz frame clock, the word changes on its falling edge |
+| vdd | | 1.2 V supply of the samplers, comparators, clock path and dividers |
+| vddl | | 1.2 V supply of decision capture and the frame clock, kept apart so that the power row can leave the logic out |
+| vss | | Ground |
+
+The first frame word after reset carries a wrong decision, so the calibration logic must ignore it.
+
 ## Results
 
 Every figure is from the run named beside it. A row not met stands in signoff/pending with its figure and reason.
