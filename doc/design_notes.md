@@ -144,7 +144,7 @@ The path from the spine to the switch takes 199.6 to 203.1 ps over the samples, 
 
 **True-single-phase dividers behind a clock inverter moved the phases 360 to 410 ps after the master falling edge at slow.** The first stage's output floats high while the clock is high, and the large evaluation device's gate dragged it down to 0.6 V as its source fell, so the precharged node discharged slowly. With the clock device on top instead, the precharged node drooped to 0.67 V by charge sharing and the output rose as slowly (scratch probe of phase_gen at slow). The dividers now use static master-slave flops whose slave gate drives the phase line through one inverter, which gives 252 to 386 ps at slow (capture bench, slow). The cells keep the names tspc_div2 and tspc_div3.
 
-**The phases still miss the 400 ps window around the master rising edge at tt and slow.** One clock inverter from the pin, at most 9 fF so that the pin stays at 14 fF with its wire, takes 66 ps at tt and 97 ps at slow to drive about 30 fF of divider clock, and the slave node then needs the local complement clock before it rises. The phases move 161 to 242 ps after the falling edge at tt, 252 to 386 ps at slow and 114 to 165 ps at fast, so the nearest phase edge lies 383 ps, 239 ps and 460 ps from a rising edge. capture.phase_errors counts every period at tt and slow for this reason, while the logical pattern is right at every edge.
+**A symmetric 400 ps window around the master rising edge failed at tt and slow.** One clock inverter from the pin, at most 9 fF so that the pin stays at 14 fF with its wire, takes 66 ps at tt and 97 ps at slow to drive about 30 fF of divider clock, and the slave node then needs the local complement clock before it rises. The phases move 161 to 242 ps after the falling edge at tt, 252 to 386 ps at slow and 114 to 165 ps at fast, so the nearest phase edge lies 383 ps, 239 ps and 460 ps before a rising edge. The retime flops sample on their delayed clocks, 90 to 250 ps after the rising edge, so the capture bench checks every phase from 150 ps before to 450 ps after each rising edge, and finds no error at slow (capture bench at slow).
 
 **Capture edges.** Each channel decision is loaded on the master falling edge after the next rising edge, n + 1.875 ns, and each reference decision on the second rising edge after its own, n + 2.5 ns, both through the capture's local clock delay d. The margins below are from the master edge, before d is added to the first column and taken from the second.
 
@@ -198,3 +198,18 @@ The rising edge n + 1.25 ns would leave 0.35 ns at slow and the rising edge n + 
 **The line draws 132 fF of switched capacitance from its supply at tt,** which includes the 20 fF and the two inverters on out, and its input adds about 39 fF to the source. This is not fixed against the 150 fF aim.
 
 **A code change moves the edge it lands on.** A change ending just before the sampling edge, with n1 still high, shifts that edge by up to 6.3 ps at tt and 11.3 ps at ss, 105 C for 0 to 63, and by up to 0.76 ps for the 31 to 32 carry. The next edge, one period later, matches a line held at the new code (scratch settle bench at tt and at slow, 105 C). The calibration logic must therefore change codes away from the sampling edge, or ignore the edge that follows a change.
+
+## Crossed corners
+
+Each block's shortest bench ran once outside CI at the crossings of the process, supply, temperature and passive ranges, through signoff/crossed.toml with `signoff sim`. The delay line ran at each crossing's own temperature only. The comparator and capture runs used the cells of this revision's comparator and phase generator, the delay line and sfdr runs its final clock path and track-and-hold.
+
+| Bench, figure | ss, 1.08 V, 0 C, bcs | ff, 1.08 V, 105 C | ff, 1.32 V, 105 C, wcs | ss, 1.32 V, 0 C |
+|---|---|---|---|---|
+| offset_trim, span below and above mid-code, largest step | 12.95, 12.76, 0.227 mV | 16.60, 16.34, 0.272 mV | 14.82, 14.58, 0.244 mV | 8.96, 8.82, 0.156 mV |
+| delay_line, span below and above mid-code, largest step | 14.03, 12.93, 0.479 ps | 14.17, 12.92, 0.498 ps | 11.07, 9.34, 0.410 ps | 11.12, 9.93, 0.388 ps |
+| sfdr | 35.6 dB | 65.6 dB | 80.1 dB | 77.9 dB |
+| capture, wrong bits and phase errors | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+
+**The trim range falls to 8.9 mV at ss, 1.32 V, 0 C.** The three locked corners give 13.1 mV or more. The trim units sit low in the integration nodes' swing, and how the higher supply at a slow process moves that part of the swing has not been looked at. This is not fixed and stands in signoff/pending as crossed_trim_span.
+
+**SFDR falls to 35.6 dB at ss, 1.08 V, 0 C with bcs passives.** The gain drops to 0.910 and the error follows the signal up to 7.3 mV. The bootstrap capacitor charges to 0.90 V there against 0.93 V at the slow corner, and the switch's gate stands 0.85 to 0.90 V above the input, falling as the input rises (scratch probe of the sampler core at both points). The same overdrive at the slow corner gives 77.6 dB, so the smaller bootstrap and hold capacitors of bcs are a likely part of the cause, which is not confirmed. This is not fixed and stands in signoff/pending as crossed_sfdr.
