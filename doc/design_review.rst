@@ -71,34 +71,34 @@ The plan was reviewed before any circuit existed, against the specification only
      - A 4 GHz bandwidth target is not reachable with 80 ohm and 500 fF, and the two mismatch benches take 168 of 200 CPU minutes.
      - Minor
      - A 3.5 GHz target; the calibration and skew benches are kept near 2 and 0.8 minutes a run.
-     - Timed CI run: 409 CPU minutes against 200, most of it the 60 clock_skew runs at 3.5 minutes each, so the budget is pending.
+     - Timed CI run: about 508 CPU minutes against 200, 240 of them in the 60 clock_skew runs, so the budget is pending (R17).
    * - R13
      - The first cut's sampling instant lay about 600 ps after the master edge, through the retime flop, a 350 ps loaded stage of 1u/2u devices, a pulse gate and the tah's clock inverters, and spread 14.5 ps rms channel to reference at tt.
      - Blocks skew_before_calibration and the delay range
      - The master edge itself samples, through the spine buffer, the sampler's delay line and its edge gate. The retime flop, clocked by its sampler's delayed clock, only enables the path, and the dividers count on the falling edge.
-     - clock_skew bench, 20 samples at every corner, with each channel's figure split into line, edge gate, switch and sampler parts; the stage table in the design notes.
+     - clock_skew bench, 20 samples at every corner, with each channel's figure split into line, edge gate, switch and sampler parts; the stage table in the design notes. The CI run keeps all 120 values within 4.8 ps, against a sigma of 1.39 ps at tt that is above the 0.8 ps target.
    * - R14
      - Dummies with a fixed extra delay close 57 ps after the channel in two classes of three, which moves the channel's instant by 0.4 to 1.8 ps between classes.
      - Degrades function rows and image
      - Dummy paths are exact replicas of the reference path.
-     - top bench, row class_spread at tt, slow and fast.
+     - top bench, row class_spread at tt, slow and fast: 0.36 ps at tt and 0.03 ps at fast, 1.76 ps at slow, which is pending.
    * - R15
      - A 50 ps loaded node with a slow output edge adds 0.54 to 0.63 ps channel to reference in the next stage alone.
      - Blocks skew_before_calibration
      - Stages near 30 ps built from separate instances, and one stage table.
-     - Stage table in the design notes, from clock_skew samples at tt.
+     - Stage table in the design notes, from the 20 clock_skew samples at tt. The path takes about 216 ps against 200 ps, which is pending with the sigma.
    * - R16
      - Every delay line and driver input now toggles at 800 MHz, which puts the clock path near 1.7 mW.
      - Blocks power if the estimate is low
      - Decision capture and the frame clock sit on their own supply pin (vddl), which the power bench reads apart.
-     - power bench, row power, with logic_mw printed beside it.
+     - power bench, row power, with logic_mw printed beside it: 4.00 mW against 3.5 mW, pending.
    * - R17
      - The benches as first built take 246 to 323 CPU minutes, and some single runs exceed 20 minutes.
      - Degrades the CI time
      - At most 200 CPU minutes in all and 20 a run.
-     - Timed CI run; the README gives each bench's CPU time. Pending while the total stays above 200.
+     - Timed CI run; the README gives each bench's CPU time. About 508 CPU minutes, so this stays pending.
    * - R18
      - The bootstrap plate dipped at track start, so MBZ carried 1.30 V at tt and 1.40 V at fast across its gate oxide.
      - Degrades reliability
      - A plate-lift pair from the input at track start, and a row on the worst oxide voltage of any device.
-     - oxide bench, row oxide_stress at tt, slow and fast.
+     - oxide bench, row oxide_stress at tt, slow and fast: MBZ now sees 1.23 V at tt and 1.34 V at fast, but flop nodes and inverter overshoot reach 1.39 V at tt and 1.48 V at fast, pending.

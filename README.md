@@ -46,59 +46,61 @@ The first frame word after reset carries a wrong decision, so the calibration lo
 
 Every figure is from the run named beside it. A row not met stands in signoff/pending with its figure and reason.
 
-All figures are from the schematic with estimated wire loads. Nothing is drawn or extracted yet, so the rows that the specification judges on the extracted clock path are held to the schematic for now. The run named "ci" is one whole run of `.ci/run` in a fresh clone beside a copy of shared, with an empty HOME, on 2026-12-20 from 08:13 UTC at commit b86cb26. It ended `SIGNOFF OPEN` with exit 0 after 59.5 minutes on 8 cores.
+All figures are from the schematic with estimated wire loads. Nothing is drawn or extracted yet, so the rows that the specification judges on the extracted clock path are held to the schematic for now. The run named "ci" is one whole run of `.ci/run` in a fresh clone beside a copy of shared, with an empty HOME, on 2026-12-20 from 14:16 UTC at commit 9891ea9, which differs from the present sources only in signoff/pending and the documents. It ended `SIGNOFF FAIL` with exit 2 after 69.4 minutes on 8 cores, because sfdr, function_corners and class_spread missed at slow and were not yet listed in signoff/pending. They are listed now, with the figures of that run, and nothing else failed outside the list.
 
 | Row | Limit | Worst figure | At | Run | State |
 |---|---|---|---|---|---|
-| function_typical | at most 5 mV | 1.69 mV | tt | ci, top | met |
-| function_corners | at most 5 mV | 2.40 mV (1.69 tt, 1.44 fast) | slow | ci, top | met |
-| sfdr | at least 52 dB | 72.6 dB (81.8 tt, 81.7 fast) | slow | ci, sfdr | met |
-| delay_span_below | at least 8 ps | 9.68 ps | fast, 0 C | ci, delay_line | met |
-| delay_span_above | at least 8 ps | 9.18 ps | fast, 0 C | ci, delay_line | met |
-| delay_step | at most 0.6 ps | 0.510 ps | slow, 0 C | ci, delay_line | met |
-| delay_monotonic | at least 0 ps | 0.282 ps | fast, 0 C | ci, delay_line | met |
-| skew_before_calibration | within 6 ps | -68.7 ps, 83 of 120 values outside | slow, sample 18 | ci, clock_skew | unmet |
+| function_typical | at most 5 mV | 0.60 mV | tt | ci, top | met |
+| function_corners | at most 5 mV | 5.93 mV (0.60 tt, 0.13 fast) | slow | ci, top | unmet |
+| sfdr | at least 52 dB | 36.9 dB (67.8 tt, 84.1 fast) | slow | ci, sfdr | unmet |
+| delay_span_below | at least 8 ps | 8.88 ps | fast, 0 C | ci, delay_line | met |
+| delay_span_above | at least 8 ps | 8.30 ps | fast, 0 C | ci, delay_line | met |
+| delay_step | at most 0.6 ps | 0.596 ps | slow, 105 C | ci, delay_line | met |
+| delay_monotonic | at least 0 ps | 0.231 ps | fast, 0 C | ci, delay_line | met |
+| skew_before_calibration | within 6 ps | 4.78 ps, all 120 values within | slow | ci, clock_skew | met |
 | trim_span_below | at least 12 mV | 13.26 mV | slow | ci, offset_trim | met |
 | trim_span_above | at least 12 mV | 13.06 mV | slow | ci, offset_trim | met |
 | trim_step | at most 0.3 mV | 0.239 mV | fast | ci, offset_trim | met |
-| power | at most 3.5 mW | 2.34 mW | tt | ci, power | met |
-| strobe_interval (R1) | at least 50 ps | 87.8 ps | fast, 0 C | ci, delay_line | met |
-| capture_errors (R2) | 0 bits | 8 of 120 (0 at tt and fast) | slow | ci, top | unmet |
+| power | at most 3.5 mW | 4.00 mW, logic 0.15 mW apart | tt | ci, power | unmet |
+| strobe_interval (R1) | at least 50 ps | 133.4 ps | fast, 0 C | ci, delay_line | met |
+| capture_errors (R2) | 0 bits | 5 of 96 (0 at tt and fast) | slow | ci, top | unmet |
 | reset_alignment (R3) | 0 of 48 cases | 0 | every corner | ci, reset_align | met |
 | divider_startup | 0 of 48 cases | 0 | every corner | ci, reset_align | met |
-| class_spread (R4) | at most 0.5 ps | 2.92 ps (2.21 fast, 4.76 slow, not judged there) | tt | ci, top | unmet |
+| class_spread (R14) | at most 0.5 ps | 1.76 ps (0.36 tt, 0.03 fast) | slow | ci, top | unmet |
 | comparator_noise_typical (R5) | at most 160 uV | 123 uV (estimate from .noise) | tt | ci, comparator_noise | met |
 | comparator_noise_fast (R5) | at most 180 uV | 169 uV (estimate from .noise) | fast | ci, comparator_noise | met |
 | capture_function | 0 of 240 bits | 0 | every corner | ci, capture | met |
 | phase_function | 0 periods | 0 | every corner | ci, capture | met |
+| oxide_stress (R18) | at most 1.32 V | 1.484 V (1.387 tt, 1.281 slow) | fast | ci, oxide | unmet |
 | residual_skew, image, model_agreement, logic and flow rows | | not built | | | pending |
 
-At tt the top bench fits both channels at a gain of 0.952, channel 0 at 620.9 ps and channel 1 at 620.6 ps after the master edge, and puts channel 0 1.21 ps and channel 1 1.45 ps ahead of the reference at mid-code. All 120 frame-word bits checked against the signs of their held values agree at tt and at fast (ci, top).
+The clock_skew bench gave these channel-to-reference skews over its 20 samples, and splits each into the clock path's stages (ci, clock_skew; the stage table is in doc/design_notes.md):
 
-The clock_skew bench gave these channel-to-reference skews over its 20 samples (ci, clock_skew):
+| Corner | Channel 0 mean, sigma | Channel 1 mean, sigma | Range | Spine to switch |
+|---|---|---|---|---|
+| tt | -1.04 ps, 1.67 ps | -1.50 ps, 1.03 ps | -4.18 to 2.64 ps | 215 to 220 ps |
+| slow | 0.55 ps, 2.38 ps | -0.15 ps, 1.04 ps | -3.82 to 4.78 ps | 324 to 332 ps |
+| fast | -1.47 ps, 1.48 ps | -1.55 ps, 0.96 ps | -3.83 to 2.37 ps | 171 to 175 ps |
 
-| Corner | Channel 0 mean, sigma | Channel 1 mean, sigma | Range |
-|---|---|---|---|
-| tt | -10.6 ps, 14.5 ps | -7.7 ps, 17.7 ps | -46.1 to 19.8 ps |
-| slow | -13.3 ps, 24.6 ps | -9.0 ps, 28.2 ps | -68.7 to 41.4 ps |
-| fast | -8.6 ps, 9.6 ps | -6.5 ps, 12.6 ps | -35.7 to 13.5 ps |
+At tt the top bench fits both channels at a gain of 0.952 and puts channel 0 0.25 ps and channel 1 0.23 ps after the reference at mid-code (ci, top). The first frame after reset is left out of every fit. The crossed corners ran once outside CI and are recorded in doc/design_notes.md; there the comparator's trim range at ss, 1.32 V, 0 C and sfdr at ss, 1.08 V, 0 C with bcs passives miss, and stand in signoff/pending.
 
 The stretch rows gate nothing and are not measured yet. Not run at all: any mismatch run but clock_skew's, any layout check, and the model, logic and flow rows, which have no bench yet.
 
 ### CPU time
 
-Each run uses one core. The times below are from the ci run, taken from the run folders' file times while eight runs shared eight cores. The whole `signoff run` took 409 CPU minutes, so it does not yet fit the 120 minutes of CI on a machine with 2 cores, and the top bench at fast is the one run above 20 minutes.
+Each run uses one core. The times below are from the ci run, taken from the run folders' file times while eight runs shared eight cores. The whole `signoff run` took about 508 CPU minutes, partly on cores that other runs shared for its first 15 minutes, so it does not fit the 200 CPU minutes and 120 minutes of CI on a machine with 2 cores that the plan sets (R17). The top bench and the delay_line and sfdr runs at slow are above 20 minutes a run or close to it.
 
 | Bench | Runs | CPU minutes | Longest run |
 |---|---|---|---|
-| clock_skew | 60 | 211.1 | 4.2 |
-| top | 3 | 67.2 | 25.7 |
-| delay_line | 6 | 48.9 | 8.5 |
-| sfdr | 3 | 39.5 | 14.6 |
-| reset_align | 3 | 32.4 | 11.8 |
-| offset_trim | 3 | 6.0 | 2.1 |
-| power | 1 | 3.5 | 3.5 |
-| capture | 3 | 2.0 | 0.7 |
+| clock_skew | 60 | 239.9 | 5.6 |
+| delay_line | 6 | 86.8 | 15.4 |
+| top | 3 | 66.3 | 24.4 |
+| sfdr | 3 | 54.3 | 19.4 |
+| reset_align | 3 | 41.6 | 15.1 |
+| offset_trim | 3 | 7.6 | 2.6 |
+| oxide | 3 | 5.7 | 2.0 |
+| power | 1 | 4.1 | 4.1 |
+| capture | 3 | 2.1 | 0.8 |
 | comparator_noise | 2 | 0.1 | 0.0 |
 
 ## Use

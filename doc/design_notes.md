@@ -18,7 +18,7 @@ Each entry is a design failure met while building Himtrim, with its cause and th
 
 ## Direct sampling path
 
-The sampling edge now runs from the clk pin through the spine buffer, the sampler's delay line and the edge gate of its switch driver to the track-and-hold. The retime flop, clocked by the delayed clock, only sets the enable, and a second flop, clocked on the delayed clock's falling edge, arms the strobe for the high half that follows an enabled window.
+The sampling edge now runs from the clk pin through the spine buffer, the sampler's delay line and the edge gate of its switch driver to the track-and-hold. The retime flop, clocked by the delayed clock, only sets the enable. Two more flops take the enable, one on the delayed clock's rising edge (held) and one on its falling edge (armed), and the strobe is held AND (not clock OR armed). It rises a clock-to-q after the hold edge and falls at the next rising edge, with no glitch at either end.
 
 **The edge gate took 49 ps.** Four 1u pull-downs drove the 36u clock pin of the track-and-hold and its wire (clock_skew deck at tt without mismatch, scratch). Eight separate 1u pull-downs take 35 ps.
 
@@ -32,21 +32,23 @@ The sampling edge now runs from the clk pin through the spine buffer, the sample
 
 **The first sample after reset is wrong.** The dividers rest in the state before slot 0 while reset is held, so channel 0 and the reference stay enabled, their strobe flops hold the enable, and their comparators stay in evaluation until the first real sample. That sample then carries a 10 mV error and the previous decision (top bench at tt, edge 5). The top bench skips the first frame after reset, 7.5 ns, and the calibration logic must ignore the first frame word. Resetting the strobe flops with the dividers would remove it and is not done yet.
 
+**The long strobe cost the slow corner its accuracy.** With the strobe ending at the next rising edge of the delayed clock, the comparator resets only about 384 ps before the track opens at slow, 284 ps before the read, and its reset still moves the held value there. sfdr fell from 77.6 dB (half-period strobe, sfdr bench at slow) to 36.9 dB at slow, and the top bench at slow fits 5.93 mV of worst error (CI run of this revision). At tt the long strobe removed the capture misses. A strobe that ends between the two, or a comparator that resolves faster, is the next step. This is not fixed.
+
 **The comparator does not resolve 4 mV within 1.1 ns at slow.** Its input pair works near weak inversion for the trim step, so the integration nodes fall at about 1.2 mV/ps at slow and the latch starts to regenerate only 600 ps after the strobe rises (scratch probe at slow). Twice the latch width gave no gain at tt. The comparator's previous decision then stays in its output latch, which the top bench at slow counts as a capture error. This is not fixed.
 
 **The line spread 0.70 ps channel to reference at tt.** Eight samples of the clock_skew deck at tt split the channel-to-reference sigma of 1.46 ps into 0.70 ps in the line, 0.52 ps in the edge gate, 0.45 ps in the switch and 0.50 ps in the sampler. Six separate 2u/0.6u drivers and two 2u/0.26u pull-downs in the restoring stage, with four times the area, brought the line to 0.60 ps and the total to 1.31 ps, but the drivers put about 300 fF on the spine and the path from the spine to the switch grew to 215 ps. A spine buffer ending in 32u/16u brought it back to 201 ps and the sigma to 1.16 ps, but the sharper input edge cut the range above mid-code at ff, 0 C to 6.05 ps (delay_line bench), so the spine stays at 16u/8u and the path is about 15 ps over its 200 ps budget.
 
-**Stage table.** Eight mismatch samples of the clock_skew deck at tt, both channels (16 values), split each channel's skew against the reference at their coincident instants. The delays are those of channel 0 in sample 1; the switch turns off where its gate falls through 1.05 V.
+**Stage table.** The 20 mismatch samples of the clock_skew bench at tt in the CI run of this revision, both channels (40 values), split each channel's skew against the reference at their coincident instants. The delays are those of channel 0 in sample 1; the switch turns off where its gate falls through 1.05 V.
 
 | Stage | Delay | Mean, channel minus reference | Sigma |
 |---|---|---|---|
-| Line, spine to delayed clock | 100.7 ps | -0.21 ps | 0.48 ps |
-| Edge gate, delayed clock to track pin | 36.5 ps | -0.07 ps | 0.35 ps |
-| Switch, track pin to gate at 1.05 V | 63.0 ps | +0.19 ps | 0.64 ps |
-| Sampler, gate to fitted instant | | -1.51 ps | 0.34 ps |
-| Whole, fitted | 200.2 ps from the spine | -1.60 ps | 1.16 ps |
+| Line, spine to delayed clock | 116.0 ps | -0.13 ps | 0.89 ps |
+| Edge gate, delayed clock to track pin | 37.3 ps | 0.00 ps | 0.43 ps |
+| Switch, track pin to gate at 1.05 V | 62.9 ps | -0.01 ps | 0.57 ps |
+| Sampler, gate to fitted instant | | -1.13 ps | 0.36 ps |
+| Whole, fitted | 216.2 ps from the spine | -1.27 ps | 1.39 ps |
 
-The path from the spine to the switch takes 199.6 to 203.1 ps over the samples, against 200 ps. The sigma of 1.16 ps is above the 0.8 ps design target. The line and the switch carry most of it. The whole is larger than the 0.94 ps quadrature sum of its parts, so the stages' errors are partly correlated, as a slow line also gives the edge gate a slower input.
+The path from the spine to the switch takes 215.2 to 219.7 ps over the samples, against 200 ps, and the sigma of 1.39 ps is above the 0.8 ps design target. The line carries most of it, then the switch. The whole is larger than the 1.2 ps quadrature sum of its parts, so the stages' errors are partly correlated, as a slow line also gives the edge gate a slower input. At slow the whole sigma is 1.85 ps and at fast 1.23 ps, and every one of the 120 values lies within 4.8 ps.
 
 **The channels sample 1.2 to 1.5 ps before the reference without mismatch.** The hold edges and the switch gates of a channel and the reference fall within 0.05 ps of each other at every coincident instant, and their bootstrap capacitors hold the same 1.198 V (clock_skew deck and a scratch probe at tt). The difference lies in the sampler itself. Reading the reference after a channel's hold length instead of at the end of its own moved it by only 0.1 ps. A reference that samples every second edge, like a channel, halved it at 180 MHz (scratch run), so the sampling rate is a likely part of the cause. This is not fixed.
 
@@ -212,4 +214,4 @@ Each block's shortest bench ran once outside CI at the crossings of the process,
 
 **The trim range falls to 8.9 mV at ss, 1.32 V, 0 C.** The three locked corners give 13.1 mV or more. The trim units sit low in the integration nodes' swing, and how the higher supply at a slow process moves that part of the swing has not been looked at. This is not fixed and stands in signoff/pending as crossed_trim_span.
 
-**SFDR falls to 35.6 dB at ss, 1.08 V, 0 C with bcs passives.** The gain drops to 0.910 and the error follows the signal up to 7.3 mV. The bootstrap capacitor charges to 0.90 V there against 0.93 V at the slow corner, and the switch's gate stands 0.85 to 0.90 V above the input, falling as the input rises (scratch probe of the sampler core at both points). The same overdrive at the slow corner gives 77.6 dB, so the smaller bootstrap and hold capacitors of bcs are a likely part of the cause, which is not confirmed. This is not fixed and stands in signoff/pending as crossed_sfdr.
+**SFDR falls to 35.6 dB at ss, 1.08 V, 0 C with bcs passives.** The gain drops to 0.910 and the error follows the signal up to 7.3 mV. The bootstrap capacitor charges to 0.90 V there against 0.93 V at the slow corner, and the switch's gate stands 0.85 to 0.90 V above the input, falling as the input rises (scratch probe of the sampler core at both points). This run used the strobe that lasts until the next rising edge, which also brought the slow corner down to 36.9 dB (below), so the late comparator reset is the more likely cause, which is not confirmed. This is not fixed and stands in signoff/pending as crossed_sfdr.
