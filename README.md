@@ -111,6 +111,10 @@ Run the whole-circuit bench at the typical corner:
 
     make netlists && signoff sim signoff/himtrim.toml top --corner tt
 
+Run one block's bench at a crossed corner, outside CI (the corners are named in signoff/crossed.toml):
+
+    signoff sim signoff/crossed.toml sfdr --corner ss_low_cold_bcs
+
 Run the tests (measurement code, then every bench at every corner through signoff):
 
     make test
@@ -125,5 +129,5 @@ Run the tests (measurement code, then every bench at every corner through signof
 | spice/ | levels above the leaves: clock_path, decision_capture, phase_gen, sampler_core, front_end |
 | benches/ | ngspice decks and their shared harness files |
 | himtrim/ | fit, spectrum and sweep figures from bench data |
-| signoff/ | the configuration, the locked limits and the pending list |
+| signoff/ | the configuration, the locked limits, the crossed-corner configuration and the pending list |
 | doc/ | design review and design notes |
