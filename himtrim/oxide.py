@@ -177,7 +177,7 @@ def main(argv=None):
     try:
         # Read the devices and the record
         devices = read_listing(folder / arguments.listing)
-        devices = {name: nodes for name, nodes in devices.items() if name.split(".")[1] == arguments.scope}
+        devices = {name: nodes for name, nodes in devices.items() if name.split(".")[1:2] == [arguments.scope]}
         if not devices:
             raise MeasureError(f"no MOS device under {arguments.scope}")
         print(f"oxide: {len(devices)} MOS devices in the listing", flush=True)

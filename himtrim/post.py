@@ -98,7 +98,8 @@ def post_sfdr(arguments):
 
 def post_clock_skew(arguments):
     data, level, _, fits = sampled(arguments)
-    for channel, skew in channel_skews(fits, arguments.tone).items():
+    skews = channel_skews(fits, arguments.tone)
+    for channel, skew in skews.items():
         print(f"channel {channel} minus reference: {skew * 1e12:.3f} ps")
         emit("channel_to_reference_ps", skew * 1e12)
 
@@ -110,7 +111,6 @@ def post_clock_skew(arguments):
         emit("track_edge_skew_ps", np.mean(offsets) * 1e12)
 
     # Split the skew into the clock path's stages
-    skews = channel_skews(fits, arguments.tone)
     for channel in ("0", "1"):
         stages = waves.coincident_stages(data, channel, level, arguments.settle, COMMON_MODE + TURN_OFF_OVERDRIVE)
         sampler = skews[channel] - stages["line"] - stages["edge"] - stages["switch"]

@@ -129,6 +129,17 @@ def wrap_delay(delay, frequency):
     return (delay + period / 2) % period - period / 2
 
 
+def coincident_falls(falls, others, window):
+    """Each fall paired with the nearest of others, where they lie within window."""
+    pairs = []
+    if others.size == 0:
+        return pairs
+    for fall in falls:
+        nearest = others[np.argmin(np.abs(others - fall))]
+        if abs(nearest - fall) <= window:
+            pairs.append((fall, nearest))
+    return pairs
+
 
 def paired_fall_offsets(time, first, second, level, settle, window=100e-12):
     """Falls of first minus the falls of second that lie within window of them, after settle."""
@@ -137,14 +148,10 @@ def paired_fall_offsets(time, first, second, level, settle, window=100e-12):
     others = crossings(time, second, level, "fall")
     if falls.size == 0 or others.size == 0:
         raise MeasureError("no falling edges to pair")
-    offsets = []
-    for fall in falls:
-        nearest = others[np.argmin(np.abs(others - fall))]
-        if abs(nearest - fall) <= window:
-            offsets.append(fall - nearest)
-    if not offsets:
+    pairs = coincident_falls(falls, others, window)
+    if not pairs:
         raise MeasureError(f"no falls within {window:.1e} s of each other")
-    return np.array(offsets)
+    return np.array([fall - partner for fall, partner in pairs])
 
 
 def last_before(times, limit, label):
@@ -161,11 +168,17 @@ def first_after(times, limit, label):
     return later[0]
 
 
-def stage_times(waves, sampler, hold, level, gate_level):
-    """Delayed-clock rise before a hold edge, the hold edge, and the switch gate's fall after it."""
+def stage_edges(waves, sampler, level, gate_level):
+    """Rises of a sampler's delayed clock and falls of its switch gate."""
     time, clock, gate = need(waves, "time", "clk" + sampler, "gate" + sampler)
-    rise = last_before(crossings(time, clock, level, "rise"), hold, f"delayed clock rise of sampler {sampler}")
-    fall = first_after(crossings(time, gate, gate_level, "fall"), hold, f"switch gate fall of sampler {sampler}")
+    return crossings(time, clock, level, "rise"), crossings(time, gate, gate_level, "fall")
+
+
+def stage_times(edges, sampler, hold):
+    """Delayed-clock rise before a hold edge, the hold edge, and the switch gate's fall after it."""
+    rises, falls = edges
+    rise = last_before(rises, hold, f"delayed clock rise of sampler {sampler}")
+    fall = first_after(falls, hold, f"switch gate fall of sampler {sampler}")
     return rise, hold, fall
 
 
@@ -184,27 +197,25 @@ def coincident_stages(waves, channel, level, settle, gate_level=None, window=100
     spine_rises = crossings(time, spine, level, "rise")
     falls = crossings(time, track, level, "fall")
     falls = falls[falls > settle]
-    references = crossings(time, reference, level, "fall")
+    pairs = coincident_falls(falls, crossings(time, reference, level, "fall"), window)
+    if not pairs:
+        raise MeasureError(f"channel {channel}: no hold edge coincides with the reference")
+    own_edges = stage_edges(waves, channel, level, gate_level)
+    reference_edges = stage_edges(waves, "r", level, gate_level)
     rows = []
-    for fall in falls:
-        if references.size == 0:
-            break
-        partner = references[np.argmin(np.abs(references - fall))]
-        if abs(partner - fall) > window:
-            continue
-        mine = stage_times(waves, channel, fall, level, gate_level)
-        theirs = stage_times(waves, "r", partner, level, gate_level)
+    for fall, partner in pairs:
+        mine = stage_times(own_edges, channel, fall)
+        theirs = stage_times(reference_edges, "r", partner)
         tap = last_before(spine_rises, mine[0], "spine rise")
         rows.append([mine[0] - theirs[0], (mine[1] - theirs[1]) - (mine[0] - theirs[0]),
                      (mine[2] - theirs[2]) - (mine[1] - theirs[1]), mine[2] - tap,
                      mine[0] - tap, mine[1] - mine[0], mine[2] - mine[1]])
-    if not rows:
-        raise MeasureError(f"channel {channel}: no hold edge coincides with the reference")
     means = np.mean(np.array(rows), axis=0)
     names = ("line", "edge", "switch", "path", "line_delay", "edge_delay", "switch_delay")
     result = dict(zip(names, means))
     result["pairs"] = len(rows)
     return result
+
 
 # Decisions in the frame word
 
