@@ -18,7 +18,7 @@ xline0 spine clk0 hi lo lo lo lo lo vdd vss delay_line
 xflop0 ph0 clk0 en0 vdd vss retime_flop
 xarm0 en0 clkb0 armed0 vdd vss retime_flop
 xheld0 en0 clk0 held0 vdd vss retime_flop
-xdriver0 clk0 en0 armed0 held0 track0 strobe0 clkb0 vdd vss switch_driver
+xdriver0 clk0 en0 armed0 held0 track0 strobe0 clkb0 spine vdd vss switch_driver
 xtah0 inp inn track0 hold0p hold0n vdd vss tah
 xcmp0 hold0p hold0n strobe0 hi lo lo lo lo lo lo dec0 dec0b vdd vss comparator
 
@@ -27,7 +27,7 @@ xlinec spine clkc hi lo lo lo lo lo vdd vss delay_line
 xflopc ph0 clkc enc vdd vss retime_flop
 xarmc enc clkbc armedc vdd vss retime_flop
 xheldc enc clkc heldc vdd vss retime_flop
-xdriverc clkc enc armedc heldc trackc strobec clkbc vdd vss switch_driver
+xdriverc clkc enc armedc heldc trackc strobec clkbc spine vdd vss switch_driver
 xtahc inp inn trackc holdcp holdcn vdd vss tah
 xcmpc holdcp holdcn vss hi lo lo lo lo lo lo decc deccb vdd vss comparator
 xloadc holdcp holdcn vss adc_load

@@ -4,7 +4,7 @@ Himtrim delay line against code, both channels
 .param period=1.25n
 .param first=0.1n
 .param lag=0.725n
-.param warm=2
+.param warm=1
 .param settle=1.4n
 .param grid=15p
 .csparam period={period}
@@ -15,7 +15,7 @@ Himtrim delay line against code, both channels
 * Step on a fixed grid with the trapezoidal rule, the truncation-error control off (trtol=1000).
 * Error-controlled steps moved each code's hold edge by up to 0.5 ps against its neighbours, while a
 * fixed grid, restarted at every source edge, gives every code the same steps.
-.options method=trap reltol=1e-4 trtol=1000
+.options method=trap reltol=1e-4 trtol=1000 klu
 
 * Add a shunt at every node, because the tah's bootstrap nodes float at the operating point and
 * it fails at 0 C without one.
@@ -37,19 +37,21 @@ vddb vddb 0 {vdd}
 vclk clksrc 0 pulse(0 {vdd} {first} 25p 25p {period/2-25p} {period})
 xclkbuf clksrc clk vddb 0 source_buffer
 
-* Phases, changing 100 ps after a master falling edge as the dividers' do
-* Channel 0 holds on even edges from 2 with the second dummy beside it, channel 1 on odd edges
-* from 3 with the reference beside it; the first dummy stays in hold.
+* Channel phases, changing 100 ps after a master falling edge as the dividers' do
+* Channel 0 holds on even edges from 2, channel 1 on odd edges from 3.
 vph0 ph0src 0 pulse(0 {vdd} {first+lag} 25p 25p {period-25p} {2*period})
 vph1 ph1src 0 pulse(0 {vdd} {first+period+lag} 25p 25p {period-25p} {2*period})
-vphr phrsrc 0 pulse(0 {vdd} {first+period+lag} 25p 25p {period-25p} {2*period})
-vphd1 phd1src 0 0
-vphd2 phd2src 0 pulse(0 {vdd} {first+lag} 25p 25p {period-25p} {2*period})
 xph0buf ph0src ph0 vddb 0 source_buffer
 xph1buf ph1src ph1 vddb 0 source_buffer
-xphrbuf phrsrc phr vddb 0 source_buffer
-xphd1buf phd1src phd1 vddb 0 source_buffer
-xphd2buf phd2src phd2 vddb 0 source_buffer
+
+* Hold the reference and dummy paths disabled
+* Their lines still toggle on the spine every period as in the product, and their drivers'
+* edge gates still load the delayed clocks. Only their track pins stay low, which reaches the
+* spine through two inverting stages and moved the channels' hold edges by 0.02 ps (scratch
+* probe at tt).
+vphr phr 0 0
+vphd1 phd1 0 0
+vphd2 phd2 0 0
 
 * Delay codes, counting up at each hold edge of a channel
 * Each channel holds at code 0 for warm hold edges first. A code changes settle before its
@@ -86,38 +88,38 @@ xclock clk ph0 ph1 phr phd1 phd2 dcode05 dcode04 dcode03 dcode02 dcode01 dcode00
 + dcode15 dcode14 dcode13 dcode12 dcode11 dcode10
 + track0 track1 trackr trackd1 trackd2 strobe0 strobe1 strober strobed1 strobed2 vdd 0 clock_path
 
-* Samplers on a 50 ohm input near common mode
-* A small differential input keeps every comparator decision clear of metastability.
+* Channel samplers on a 50 ohm input near common mode
+* The reference and dummy samplers are left out, as their track pins never switch here.
 vinp inpsrc 0 0.602
 vinn innsrc 0 0.598
 rinp inpsrc inp 50
 rinn innsrc inn 50
 xtah0 inp inn track0 hold0p hold0n vdd 0 tah
 xtah1 inp inn track1 hold1p hold1n vdd 0 tah
-xtahr inp inn trackr holdrp holdrn vdd 0 tah
-xtahd1 inp inn trackd1 holdd1p holdd1n vdd 0 tah
-xtahd2 inp inn trackd2 holdd2p holdd2n vdd 0 tah
+xadc0 hold0p hold0n 0 adc_load
+xadc1 hold1p hold1n 0 adc_load
 
-* Comparators held in reset, on every sampler
-* They load the hold nodes as in the front end, while each strobe drives an estimate of a
-* comparator clock pin, so no decision is simulated in the sweep.
-xcmp0 hold0p hold0n 0 vdd 0 0 0 0 0 0 dec0 dec0b vdd 0 comparator
-xcmp1 hold1p hold1n 0 vdd 0 0 0 0 0 0 dec1 dec1b vdd 0 comparator
-xcmpr holdrp holdrn 0 vdd 0 0 0 0 0 0 decr decrb vdd 0 comparator
-xcmpd1 holdd1p holdd1n 0 vdd 0 0 0 0 0 0 decd1 decd1b vdd 0 comparator
-xcmpd2 holdd2p holdd2n 0 vdd 0 0 0 0 0 0 decd2 decd2b vdd 0 comparator
-cstrobe0 strobe0 0 20f
-cstrobe1 strobe1 0 20f
-cstrober strober 0 20f
-cstrobed1 strobed1 0 20f
-cstrobed2 strobed2 0 20f
+* Channel strobe loads, a comparator and the sub-ADC clock buffer each
+* The comparators decide a fixed 200 mV input, so every decision is quick. The input moved
+* the strobe's rise by 0.02 ps against one on the held values (scratch probe at tt).
+vcmpp cmpp 0 0.7
+vcmpn cmpn 0 0.5
+xcmp0 cmpp cmpn strobe0 vdd 0 0 0 0 0 0 dec0 dec0b vdd 0 comparator
+xcmp1 cmpp cmpn strobe1 vdd 0 0 0 0 0 0 dec1 dec1b vdd 0 comparator
+xsub0 strobe0 subclk0 vdd 0 clock_buffer
+xsub1 strobe1 subclk1 vdd 0 clock_buffer
+csub0 subclk0 0 10f
+csub1 subclk1 0 10f
 
 .save v(clk) v(track0) v(track1) v(strobe0) v(strobe1) v(xtah0.gate_p) v(xtah1.gate_p)
 
 .control
 let half = vsup / 2
-let stop = first + (3 + 2 * (warm + 63)) * period + 2n
+let stop = first + (3 + 2 * (warm + 63)) * period + 1.5n
 tran $&grid $&stop
+
+* Report the CPU time for the CI budget
+rusage time
 
 let delay0 = vector(64)
 let delay1 = vector(64)

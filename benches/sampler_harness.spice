@@ -2,18 +2,72 @@
 * The samplers run from ideal phases, without dividers or decision capture. A phase only
 * enables its path, so its timing moves no sampling instant, and the mismatch runs stay short.
 .include spice/sampler_core.spice
-.include benches/stimulus.spice
+
+* Supplies
+* Bench drivers sit on their own supply.
+vdd vdd 0 {vdd}
+vddb vddb 0 {vdd}
+
+* Master clock through a real buffer
+* Hold the clock low for its first 0.6 ns, so that every delay line starts from its hold state.
+.param first_edge=0.6n
+.param period=1.25n
+vclk clksrc 0 pulse(0 {vdd} {first_edge} 25p 25p 600p {period})
+xclkbuf clksrc clk vddb 0 clock_buffer
+
+* Idle reset drivers
+* They keep the device order of benches/stimulus.spice, so that every sampler draws the same
+* mismatch for a given sample as it does under that stimulus.
+vrst rstsrc 0 0
+xrstbuf rstsrc rst_n vddb 0 clock_buffer
+vrsthigh rsthighsrc 0 0
+xrsthighbuf rsthighsrc rst vddb 0 clock_buffer
+
+* Input tone, 50 ohm a side
+* The tone crosses zero at each coincident instant, rising at edges 1 and 4 and falling at 7
+* and 10, so a channel's offset against the reference cancels between its two pairs. Between
+* samples its phase steps, 0.8 to 1.0 ns after a master edge, when every sampler holds and
+* none is read. A held value keeps about 0.16% of the sample before it, so the steps also put
+* the sample before each pair at the same level in both pairs of a channel, and that memory
+* cancels with the offset. The samples between pairs set the channel's gain.
+* The instant, after the master clock source's edge, is 374 ps at tt, 564 ps at slow and
+* 293 ps at fast. It follows the supply here, so a crossed corner needs it set by hand.
+.param instant={(374 - 1129 * (vdd - 1.2) + 3785 * (vdd - 1.2) * (vdd - 1.2)) * 1p}
+.param zero_time={first_edge + period + instant}
+.param step_start=0.8n
+.param step_end=1.0n
+.param half_turn=3.1415927
+.param quarter_turn=1.5707963
+.param sixth_turn=1.0471976
+vshift shift 0 pwl(0 0
++ {first_edge + 2 * period + step_start} 0 {first_edge + 2 * period + step_end} {quarter_turn}
++ {first_edge + 4 * period + step_start} {quarter_turn} {first_edge + 4 * period + step_end} {sixth_turn}
++ {first_edge + 5 * period + step_start} {sixth_turn} {first_edge + 5 * period + step_end} 0
++ {first_edge + 7 * period + step_start} 0 {first_edge + 7 * period + step_end} {half_turn}
++ {first_edge + 8 * period + step_start} {half_turn} {first_edge + 8 * period + step_end} {quarter_turn}
++ {first_edge + 10 * period + step_start} {quarter_turn} {first_edge + 10 * period + step_end} {sixth_turn})
+bsp srcp 0 v = 0.6 + 0.15 * sin(2 * pi * tone_hz * (time - zero_time) + v(shift))
+bsn srcn 0 v = 0.6 - 0.15 * sin(2 * pi * tone_hz * (time - zero_time) + v(shift))
+rsp srcp inp 50
+rsn srcn inn 50
+
+* Code levels
+vhi hi 0 {vdd}
+vlo lo 0 0
+
+* Sub-ADC loads
 .include benches/channel_loads.spice
 
 * Phases
-* A phase high at master edge m lets its sampler hold at edge m + 1. Each phase changes
-* 100 ps after a master falling edge, as the dividers' do.
-.param phase_lead={0.625n - 0.1n}
-vph0 ph0src 0 pulse(0 {vdd} {1.25n - phase_lead} 25p 25p {1.25n - 25p} 2.5n)
-vph1 ph1src 0 pulse(0 {vdd} {2.5n - phase_lead} 25p 25p {1.25n - 25p} 2.5n)
-vphr phrsrc 0 pulse(0 {vdd} {2.5n - phase_lead} 25p 25p {1.25n - 25p} 3.75n)
-vphd1 phd1src 0 pulse(0 {vdd} {3.75n - phase_lead} 25p 25p {1.25n - 25p} 3.75n)
-vphd2 phd2src 0 pulse(0 {vdd} {1.25n - phase_lead} 25p 25p {1.25n - 25p} 3.75n)
+* A phase high at master edge e lets its sampler hold at edge e + 1, and changes 100 ps after
+* a master falling edge, as the dividers' do. Edge e is slot e + 5 of the frame, so channel 0
+* and the reference hold together at edges 1 and 7, and channel 1 and the reference at 4 and 10.
+.param phase_lead={period / 2 - 0.1n}
+vph0 ph0src 0 pulse(0 {vdd} {first_edge - phase_lead} 25p 25p {period - 25p} {2 * period})
+vph1 ph1src 0 pulse(0 {vdd} {first_edge + period - phase_lead} 25p 25p {period - 25p} {2 * period})
+vphr phrsrc 0 pulse(0 {vdd} {first_edge - phase_lead} 25p 25p {period - 25p} {3 * period})
+vphd1 phd1src 0 pulse(0 {vdd} {first_edge + period - phase_lead} 25p 25p {period - 25p} {3 * period})
+vphd2 phd2src 0 pulse(0 {vdd} {first_edge + 2 * period - phase_lead} 25p 25p {period - 25p} {3 * period})
 xph0buf ph0src ph0 vddb 0 clock_buffer
 xph1buf ph1src ph1 vddb 0 clock_buffer
 xphrbuf phrsrc phr vddb 0 clock_buffer
@@ -29,8 +83,17 @@ xcore inp inn clk ph0 ph1 phr phd1 phd2
 .ends sampler_bench
 
 xdut inp inn clk ph0 ph1 phr phd1 phd2 hold0p hold0n hold1p hold1n clk0 clk1 hi lo vdd 0 sampler_bench
-.save v(clk) v(hold0p) v(hold0n) v(hold1p) v(hold1n) v(xdut.xcore.holdrp) v(xdut.xcore.holdrn)
+.save v(clk) v(srcp) v(srcn) v(hold0p) v(hold0n) v(hold1p) v(hold1n) v(xdut.xcore.holdrp) v(xdut.xcore.holdrn)
 + v(xdut.xcore.track0) v(xdut.xcore.track1) v(xdut.xcore.trackr) v(xdut.xcore.xclock.spine)
 + v(xdut.xcore.xclock.clk0) v(xdut.xcore.xclock.clk1) v(xdut.xcore.xclock.clkr)
 + v(xdut.xcore.xtah0.gate_p) v(xdut.xcore.xtah1.gate_p) v(xdut.xcore.xtahr.gate_p)
-.csparam record_set=0
+
+* Start state
+* Every hold node starts at the common mode and every bootstrap capacitor charged, as after a
+* hold of zero, so that the pair at edge 1 already finds its samplers as in steady state.
+.ic v(hold0p)=0.6 v(hold0n)=0.6 v(hold1p)=0.6 v(hold1n)=0.6
++ v(xdut.xcore.holdrp)=0.6 v(xdut.xcore.holdrn)=0.6 v(xdut.xcore.holdd1p)=0.6 v(xdut.xcore.holdd1n)=0.6
++ v(xdut.xcore.holdd2p)=0.6 v(xdut.xcore.holdd2n)=0.6
++ v(xdut.xcore.xtah0.top_p)={vdd} v(xdut.xcore.xtah0.top_n)={vdd} v(xdut.xcore.xtah1.top_p)={vdd} v(xdut.xcore.xtah1.top_n)={vdd}
++ v(xdut.xcore.xtahr.top_p)={vdd} v(xdut.xcore.xtahr.top_n)={vdd} v(xdut.xcore.xtahd1.top_p)={vdd} v(xdut.xcore.xtahd1.top_n)={vdd}
++ v(xdut.xcore.xtahd2.top_p)={vdd} v(xdut.xcore.xtahd2.top_n)={vdd}

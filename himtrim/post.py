@@ -16,6 +16,7 @@ TONE_HZ = 390.625e6
 TONE_AMPLITUDE = 0.3
 COMMON_MODE = 0.6
 TURN_OFF_OVERDRIVE = 0.45
+READ_AFTER_TURN_OFF = 120e-12
 
 
 def emit(name, value):
@@ -97,11 +98,22 @@ def post_sfdr(arguments):
 
 
 def post_clock_skew(arguments):
-    data, level, _, fits = sampled(arguments)
-    skews = channel_skews(fits, arguments.tone)
-    for channel, skew in skews.items():
-        print(f"channel {channel} minus reference: {skew * 1e12:.3f} ps")
-        emit("channel_to_reference_ps", skew * 1e12)
+    data = waves.read_waves(run_folder(arguments) / "wave.txt")
+    level = arguments.vdd / 2
+    time, source = waves.need(data, "time", "source")
+    gate_level = COMMON_MODE + TURN_OFF_OVERDRIVE
+    records = {sampler: waves.held_values(data, sampler, level, arguments.settle, gate_level, READ_AFTER_TURN_OFF)
+               for sampler in waves.SAMPLERS}
+    skews = {}
+    for channel in ("0", "1"):
+        fit = waves.fit_source(records[channel], time, source)
+        pairs = waves.coincident_skew(records[channel], records["r"], time, source, fit["gain"], fit["delay"])
+        skews[channel] = pairs["skew"]
+        print(f"channel {channel}: gain {fit['gain']:.5f} and delay {fit['delay'] * 1e12:.2f} ps over "
+              f"{records[channel]['held'].size} samples; pairs at edges {pairs['edges']}, "
+              f"source {', '.join(f'{value * 1e3:+.1f}' for value in pairs['levels'])} mV")
+        print(f"channel {channel} minus reference: {pairs['skew'] * 1e12:.3f} ps, offset {pairs['offset'] * 1e3:+.3f} mV")
+        emit("channel_to_reference_ps", pairs["skew"] * 1e12)
 
     # Compare with the track edges at the coincident instants
     time, reference = waves.need(data, "time", "trackr")

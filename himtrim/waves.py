@@ -217,6 +217,128 @@ def coincident_stages(waves, channel, level, settle, gate_level=None, window=100
     return result
 
 
+# Coincident pairs on a recorded source
+
+def held_values(waves, sampler, level, settle, gate_level, read_after, around=20e-12, flat=0.2e-3):
+    """Held values read read_after past the switch gate's fall through gate_level, each credited
+    to the master edge before its hold edge.
+
+    The read must find the held value flat within flat over around either side of it, so that it
+    lies after the switch has turned off and before the comparator's strobe reaches the hold
+    node. A mismatched sampler's held value still drifts by about 2 mV/ns, which the default
+    passes. Holds whose read falls beyond the record are left out.
+    """
+    time, master, track, gate, held = need(waves, "time", "master", "track" + sampler, "gate" + sampler, "hold" + sampler)
+    if read_after <= 0:
+        raise MeasureError("the read must come after the switch gate's fall")
+    edges = crossings(time, master, level, "rise")
+    falls = crossings(time, track, level, "fall")
+    rises = crossings(time, track, level, "rise")
+    gate_falls = crossings(time, gate, gate_level, "fall")
+    rows = []
+    for start in falls[falls > settle]:
+        later = gate_falls[gate_falls > start]
+        if later.size == 0 or later[0] + read_after + around > time[-1]:
+            break
+        read = later[0] + read_after
+        if np.any((rises > start) & (rises < read + around)):
+            raise MeasureError(f"sampler {sampler}: the track opens again before the read of the hold at {start:.4e} s")
+        values = np.interp([read - around, read, read + around], time, held)
+        if np.ptp(values) > flat:
+            raise MeasureError(f"sampler {sampler}: the held value moves by {np.ptp(values) * 1e3:.3f} mV "
+                               f"around its read at {read:.4e} s")
+        before = np.nonzero(edges < start)[0]
+        if before.size == 0:
+            continue
+        index = int(before[-1])
+        rows.append((index, edges[index], float(values[1])))
+    if not rows:
+        raise MeasureError(f"sampler {sampler}: no held value read after {settle:.3e} s")
+    index, instant, value = (np.array(column) for column in zip(*rows))
+    return {"edge": index.astype(int), "instant": instant, "held": value}
+
+
+def source_at(time, source, instants):
+    """Recorded source and its slope at the given instants."""
+    if np.min(instants) < time[0] or np.max(instants) > time[-1]:
+        raise MeasureError("an instant lies outside the recorded source")
+    slope = np.gradient(source, time)
+    return np.interp(instants, time, source), np.interp(instants, time, slope)
+
+
+def fit_source(record, time, source, span=(-0.5e-9, 1.5e-9), resolution=2e-12, rounds=20):
+    """Fit held values as gain * source(instant + delay) + offset against the recorded source.
+
+    The delay is first searched on a grid over span, then refined by Gauss-Newton steps.
+    """
+    instants, held = record["instant"], record["held"]
+    if held.size < 3:
+        raise MeasureError(f"a source fit needs three samples, got {held.size}")
+
+    # Search the delay on a grid that keeps every instant within the record
+    low = max(span[0], time[0] - np.min(instants))
+    high = min(span[1], time[-1] - np.max(instants))
+    best = None
+    for delay in np.arange(low, high, resolution):
+        value, _ = source_at(time, source, instants + delay)
+        basis = np.column_stack([value, np.ones_like(value)])
+        _, residual, rank, _ = np.linalg.lstsq(basis, held, rcond=None)
+        if rank < 2:
+            continue
+        cost = float(residual[0]) if residual.size else 0.0
+        if best is None or cost < best[0]:
+            best = (cost, delay)
+    if best is None:
+        raise MeasureError("the source does not vary over the held samples")
+    delay = best[1]
+
+    # Refine the delay
+    for _ in range(rounds):
+        value, slope = source_at(time, source, instants + delay)
+        basis = np.column_stack([value, slope, np.ones_like(value)])
+        (gain, moved, offset), *_ = np.linalg.lstsq(basis, held, rcond=None)
+        if gain <= 0:
+            raise MeasureError("the held values do not follow the source")
+        delay += moved / gain
+        if abs(moved / gain) < 1e-16:
+            break
+    value, _ = source_at(time, source, instants + delay)
+    basis = np.column_stack([value, np.ones_like(value)])
+    (gain, offset), *_ = np.linalg.lstsq(basis, held, rcond=None)
+    return {"gain": float(gain), "delay": float(delay), "offset": float(offset),
+            "error": (held - basis @ np.array([gain, offset])) / gain}
+
+
+def coincident_skew(channel, reference, time, source, gain, delay, rounds=5):
+    """Channel minus reference instant from their held differences at coincident edges.
+
+    Each pair gives held difference = gain * slope * skew + offset difference, with the slope of
+    the source at the reference's instant (master edge plus delay minus skew). Pairs on rising and
+    on falling slopes are both needed so that the offset difference drops out, and each pair must
+    lie near a zero crossing, where the gain difference between the two samplers does not enter.
+    """
+    common = sorted(set(channel["edge"].tolist()) & set(reference["edge"].tolist()))
+    if not common:
+        raise MeasureError("the channel and the reference never hold on one edge")
+    mine = {edge: (instant, held) for edge, instant, held in zip(channel["edge"], channel["instant"], channel["held"])}
+    theirs = {edge: held for edge, held in zip(reference["edge"], reference["held"])}
+    instants = np.array([mine[edge][0] for edge in common])
+    differences = np.array([mine[edge][1] - theirs[edge] for edge in common])
+    amplitude = 0.5 * (np.max(source) - np.min(source))
+    skew = 0.0
+    for _ in range(rounds):
+        value, slope = source_at(time, source, instants + delay - skew)
+        if not (np.any(slope > 0) and np.any(slope < 0)):
+            raise MeasureError("coincident pairs on both a rising and a falling slope are needed")
+        far = np.abs(value) > 0.1 * amplitude
+        if np.any(far):
+            raise MeasureError(f"coincident pair at edge {common[int(np.argmax(far))]} lies far from a zero crossing")
+        basis = np.column_stack([gain * slope, np.ones_like(slope)])
+        (skew, offset), *_ = np.linalg.lstsq(basis, differences, rcond=None)
+    return {"skew": float(skew), "offset": float(offset), "pairs": len(common), "edges": common,
+            "slopes": slope, "levels": value}
+
+
 # Decisions in the frame word
 
 def frame_words(waves, level, settle):

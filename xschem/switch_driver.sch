@@ -11,6 +11,7 @@ C {ipin.sym} 1500 330 0 0 {name=p4 lab=held}
 C {opin.sym} 1200 0 0 0 {name=p5 lab=track}
 C {opin.sym} 2700 0 0 0 {name=p6 lab=strobe}
 C {opin.sym} 950 650 0 0 {name=p7 lab=clkb}
+C {ipin.sym} 1100 650 0 0 {name=p10 lab=spine}
 C {iopin.sym} -700 -400 0 0 {name=p8 lab=vdd}
 C {iopin.sym} -700 400 0 0 {name=p9 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} -400 -150 0 0 {name=MPE l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -122,10 +123,10 @@ N 820 650 950 650 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -150 0 0 {name=MPH l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 -150 2 1 {name=l37 lab=vdd}
 T {strobe from the held enable} 1640 -195 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1720 -230 0 0 {name=MPB l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1720 -230 0 0 {name=MPB l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1740 -230 2 1 {name=l38 lab=vdd}
-T {series pair, 2u} 1760 -275 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1720 -110 0 0 {name=MPR l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {series pair, 4u for a quick end} 1760 -275 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1720 -110 0 0 {name=MPR l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1740 -110 2 1 {name=l39 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 100 0 0 {name=MNH l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 100 2 1 {name=l40 lab=vss}
@@ -148,18 +149,18 @@ N 1620 260 1620 400 {}
 N 1740 260 1740 400 {}
 C {lab_pin.sym} 1580 -150 0 0 {name=l43 lab=held}
 C {lab_pin.sym} 1580 100 0 0 {name=l44 lab=held}
-C {lab_pin.sym} 1700 -230 0 0 {name=l45 lab=clkb}
-C {lab_pin.sym} 1580 230 0 0 {name=l46 lab=clkb}
+C {lab_pin.sym} 1700 -230 0 0 {name=l45 lab=spineb}
+C {lab_pin.sym} 1580 230 0 0 {name=l46 lab=spineb}
 C {lab_pin.sym} 1700 -110 0 0 {name=l47 lab=armed}
 C {lab_pin.sym} 1700 230 0 0 {name=l48 lab=armed}
 N 1500 250 1560 250 {}
 C {lab_pin.sym} 1560 250 0 0 {name=l49 lab=armed}
 N 1500 330 1560 330 {}
 C {lab_pin.sym} 1560 330 0 0 {name=l50 lab=held}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -150 0 0 {name=MPS1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -150 0 0 {name=MPS1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1920 -150 2 1 {name=l51 lab=vdd}
 T {sets the strobe delay} 1940 -195 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 150 0 0 {name=MNS1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 150 0 0 {name=MNS1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1920 150 2 1 {name=l52 lab=vss}
 N 1920 -180 1920 -400 {}
 N 1920 180 1920 400 {}
@@ -169,9 +170,9 @@ N 1880 -150 1880 0 {}
 N 1880 0 1880 150 {}
 N 1620 0 1880 0 {}
 C {lab_pin.sym} 1880 0 0 0 {name=l53 lab=sn}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2150 -150 0 0 {name=MPS2 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2150 -150 0 0 {name=MPS2 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2170 -150 2 1 {name=l54 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2150 150 0 0 {name=MNS2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2150 150 0 0 {name=MNS2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2170 150 2 1 {name=l55 lab=vss}
 N 2170 -180 2170 -400 {}
 N 2170 180 2170 400 {}
@@ -184,7 +185,7 @@ C {lab_pin.sym} 2130 0 0 0 {name=l56 lab=s1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -150 0 0 {name=MPS3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 -150 2 1 {name=l57 lab=vdd}
 T {comparator clock and hold clock} 2440 -195 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 150 0 0 {name=MNS3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 150 0 0 {name=MNS3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 150 2 1 {name=l58 lab=vss}
 N 2420 -180 2420 -400 {}
 N 2420 180 2420 400 {}
@@ -199,3 +200,20 @@ N 1620 -400 2420 -400 {}
 N 1620 400 2420 400 {}
 C {lab_pin.sym} 1620 -400 0 0 {name=l60 lab=vdd}
 C {lab_pin.sym} 1620 400 0 0 {name=l61 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1250 450 0 0 {name=MPJ l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1270 450 2 1 {name=l60 lab=vdd}
+T {ends the strobe on the spine edge} 1290 405 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1250 750 0 0 {name=MNJ l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1270 750 2 1 {name=l61 lab=vss}
+T {ahead of the line delay} 1290 795 0 0 0.2 0.2 {}
+N 1270 420 1270 380 {}
+C {lab_pin.sym} 1270 380 0 0 {name=l62 lab=vdd}
+N 1270 780 1270 820 {}
+C {lab_pin.sym} 1270 820 0 0 {name=l63 lab=vss}
+N 1270 480 1270 650 {}
+N 1270 650 1270 720 {}
+N 1230 450 1230 650 {}
+N 1230 650 1230 750 {}
+N 1100 650 1230 650 {}
+N 1270 650 1400 650 {}
+C {lab_pin.sym} 1400 650 0 1 {name=l64 lab=spineb}

@@ -220,6 +220,18 @@ T {holds late gates against kick} -420 6 0 0 0.2 0.2 {}
 T {holds late gates against kick} -420 238 0 0 0.2 0.2 {}
 C {lab_wire.sym} -530 130 0 0 {name=l92 sig_type=std_logic lab=clk_late}
 C {lab_pin.sym} -320 130 0 1 {name=l93 sig_type=std_logic lab=clkb_late}
+C {sg13g2_pr/sg13_lv_pmos.sym} -140 80 0 0 {name=MLFP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -140 180 0 0 {name=MLFN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {lift after plate release} -160 6 0 0 0.2 0.2 {}
+T {rises after the switch is off} -160 238 0 0 0.2 0.2 {}
+C {lab_pin.sym} -200 130 0 0 {name=l94 sig_type=std_logic lab=clkd}
+C {lab_pin.sym} -60 130 0 1 {name=l95 sig_type=std_logic lab=cm_lift}
+C {sg13g2_pr/cap_cmim.sym} 3460 30 0 0 {name=CLP model=cap_cmim w=4.5u l=4.5u m=1 spiceprefix=X}
+T {30 fF, lifts hold CM 70-100 mV} 3480 84 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3460 80 0 1 {name=l96 sig_type=std_logic lab=cm_lift}
+C {sg13g2_pr/cap_cmim.sym} 3460 230 2 1 {name=CLN model=cap_cmim w=4.5u l=4.5u m=1 spiceprefix=X}
+T {30 fF, lifts hold CM 70-100 mV} 3480 164 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3460 180 2 0 {name=l97 sig_type=std_logic lab=cm_lift}
 N -2120 30 -1900 30 {}
 N -2120 130 -1940 130 {}
 N -2120 230 -1900 230 {}
@@ -474,7 +486,23 @@ N 2940 260 2940 160 {}
 N 2940 470 2940 300 {}
 N 2970 0 3400 0 {}
 N 2970 260 3400 260 {}
-N 3400 0 3520 0 {}
+N 3400 0 3460 0 {}
+N 3460 0 3520 0 {}
 N 3400 60 3400 80 {}
 N 3400 200 3400 180 {}
-N 3400 260 3520 260 {}
+N 3400 260 3460 260 {}
+N 3460 260 3520 260 {}
+N -380 30 -120 30 {}
+N -120 50 -120 30 {}
+N -120 80 -120 50 {}
+N -120 110 -120 130 {}
+N -120 130 -120 150 {}
+N -120 180 -120 210 {}
+N -120 210 -120 230 {}
+N -380 230 -120 230 {}
+N -160 80 -160 130 {}
+N -160 130 -160 180 {}
+N -200 130 -160 130 {}
+N -120 130 -60 130 {}
+N 3460 60 3460 80 {}
+N 3460 200 3460 180 {}
