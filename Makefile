@@ -34,8 +34,15 @@ test: netlists test-measure signoff
 test-measure:
 	$(PYTHON) -m pytest -q tests
 
+# Judge every configuration, and fail if any of them fails
 signoff: netlists
-	signoff run signoff/himtrim.toml
+	@status=0; \
+	  signoff run signoff/himtrim.toml || status=1; \
+	  signoff run signoff/clockpath.toml || status=1; \
+	  exit $$status
 
 clean:
 	rm -rf build
+
+# Clock path layout
+include layout/layout.mk

@@ -1,5 +1,4 @@
 Himtrim delay line against code, both channels
-.include spice/clock_path.spice
 .csparam vsup={vdd}
 .param period=1.25n
 .param first=0.1n
@@ -115,7 +114,7 @@ csub1 subclk1 0 10f
 
 .control
 let half = vsup / 2
-let stop = first + (3 + 2 * (warm + 63)) * period + 1.5n
+let stop = first + (3 + 2 * (warm + 63)) * period + 2n
 tran $&grid $&stop
 
 * Report the CPU time for the CI budget

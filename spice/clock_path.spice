@@ -42,26 +42,4 @@ xarmd2 end2 clkbd2 armedd2 vdd vss retime_flop
 xheldd2 end2 clkd2 heldd2 vdd vss retime_flop
 xdriverd2 clkd2 end2 armedd2 heldd2 trackd2 strobed2 clkbd2 spine vdd vss switch_driver
 
-* Wire estimates
-* Spine: one row with five equal taps.
-cwspine spine vss 25f
-* Delayed clocks: a short local run from each line to its driver and flops.
-cwclkr clkr vss 3f
-cwclk0 clk0 vss 3f
-cwclk1 clk1 vss 3f
-cwclkd1 clkd1 vss 3f
-cwclkd2 clkd2 vss 3f
-* Tracks: equal lengths from each driver to its tah clock pin.
-cwtrack0 track0 vss 10f
-cwtrack1 track1 vss 10f
-cwtrackr trackr vss 10f
-cwtrackd1 trackd1 vss 10f
-cwtrackd2 trackd2 vss 10f
-* Strobes: equal lengths from each driver to its comparator.
-cwstrobe0 strobe0 vss 5f
-cwstrobe1 strobe1 vss 5f
-cwstrober strober vss 5f
-cwstrobed1 strobed1 vss 5f
-cwstrobed2 strobed2 vss 5f
-
 .ends clock_path

@@ -1,7 +1,5 @@
 * Himtrim sampler core
 
-.include spice/clock_path.spice
-
 .subckt sampler_core inp inn clk ph0 ph1 phr phd1 phd2
 + dcode0[5] dcode0[4] dcode0[3] dcode0[2] dcode0[1] dcode0[0]
 + dcode1[5] dcode1[4] dcode1[3] dcode1[2] dcode1[1] dcode1[0]

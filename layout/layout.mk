@@ -1,0 +1,28 @@
+# Clock path layout
+
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_CELLS := delay_line switch_driver retime_flop spine_buffer clock_path
+LAYOUT_GDS := $(LAYOUT_CELLS:%=build/layout/%.gds)
+
+.PHONY: layout
+
+layout: build/layout/stamp build/layout/clock_path.png
+
+# Draw the layout before sign-off, which reads its GDS
+signoff: build/layout/stamp
+
+# Draw every cell in one Magic run
+# Magic exits 0 after a Tcl error, so the run is judged by the files it leaves.
+build/layout/stamp: layout/clock_path.tcl spice/clock_path.spice
+	@mkdir -p build/layout
+	@rm -f $@ $(LAYOUT_GDS) build/layout/clock_path.spice
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/clock_path.tcl </dev/null
+	@for f in $(LAYOUT_GDS) build/layout/clock_path.spice; do \
+	  test -s $$f || { echo "error: magic left no $$f"; exit 1; }; done
+	@touch $@
+
+$(LAYOUT_GDS) build/layout/clock_path.spice: build/layout/stamp
+
+build/layout/clock_path.png: build/layout/stamp layout/render.py
+	klayout -zz -rd gds=build/layout/clock_path.gds -rd png=$@ -r layout/render.py

@@ -32,9 +32,22 @@ The sampling edge now runs from the clk pin through the spine buffer, the sample
 
 **The first sample after reset is wrong.** The dividers rest in the state before slot 0 while reset is held, so channel 0 and the reference stay enabled, their strobe flops hold the enable, and their comparators stay in evaluation until the first real sample. That sample then carries a 10 mV error and the previous decision (top bench at tt, edge 5). The top bench skips the first frame after reset, 7.5 ns, and the calibration logic must ignore the first frame word. Resetting the strobe flops with the dividers would remove it and is not done yet.
 
-**The long strobe cost the slow corner its accuracy.** With the strobe ending at the next rising edge of the delayed clock, the comparator resets only about 384 ps before the track opens at slow, 284 ps before the read, and its reset still moves the held value there. sfdr fell from 77.6 dB (half-period strobe, sfdr bench at slow) to 36.9 dB at slow, and the top bench at slow fits 5.93 mV of worst error (CI run of this revision). At tt the long strobe removed the capture misses. A strobe that ends between the two, or a comparator that resolves faster, is the next step. This is not fixed.
+**The long strobe cost the slow corner its accuracy.** With the strobe ending at the next rising edge of the delayed clock, the comparator reset only 290 ps before the read at slow, and its reset still moved the held value there by up to 3.3 mV (scratch run of the single-channel harness at slow, 24 ns). sfdr fell from 77.6 dB with the half-period strobe to 36.9 dB at slow, and the top bench at slow fitted 5.93 mV of worst error. The strobe now ends on the spine's rising edge instead of the delayed clock's. A new inverter in the switch driver takes the spine, and its output replaces the delayed clock's inverse in the strobe gate, whose series PMOS grew from 2u to 4u. The three strobe inverters grew to 1.5u/1u, 2.4u/1u and 4u/4u. The strobe now falls 1.45 ns after the hold edge at slow against 1.61 ns, and the comparator has reset 453 ps before the read (501 ps at tt, 523 ps at fast). The held value then moves by at most 0.23 mV between the strobe and the read at slow (same harness). A larger clkb inverter on the delayed clock did nearly as well, but its 2u of extra gate cut the delay span above mid-code at fast, 0 C to 7.98 ps (delay_line bench), so the delayed clock keeps its 1u/0.5u inverter.
 
-**The comparator does not resolve 4 mV within 1.1 ns at slow.** Its input pair works near weak inversion for the trim step, so the integration nodes fall at about 1.2 mV/ps at slow and the latch starts to regenerate only 600 ps after the strobe rises (scratch probe at slow). Twice the latch width gave no gain at tt. The comparator's previous decision then stays in its output latch, which the top bench at slow counts as a capture error. This is not fixed.
+**The held common mode starved the comparator at slow.** The switch's charge leaves the hold nodes 68 mV below the input's 0.6 V at slow and 87 mV below at tt, so the comparator's input pair evaluated at 0.53 V, and at ss, 0 C it decided a 50 mV input in 1.0 ns and an 8 mV input not at all within the 1.1 ns strobe (single-channel harness at slow). That is the cause of the capture errors at slow. In a scratch probe of the comparator alone at 0.6 V it decided 4 mV in 740 ps at slow and 472 ps at tt. Of that, the trim bank's load on the integration nodes costs about 190 ps at slow, the tail precharge 65 ps, and a twice wider input pair or tail each about 60 ps (probe of each change alone). Each track-and-hold now lifts its hold nodes after the switch opens, through a 30 fF MIM capacitor a side from a new inverter on clkd, which rises three stages after the hold edge, well after the gate has fallen. The lift is the same on both sides and does not depend on the input, so it moves only the common mode, to 0.61 V at slow and tt and 0.60 V at fast before the strobe. The comparator now decides 200 mV in 356 ps and 6 mV in 631 ps at slow, and 6 to 200 mV in 290 to 360 ps at tt. The comparator itself is unchanged, so its trim and noise rows keep their figures.
+
+**Power stays 0.8 mW over its 3.5 mW.** The front end draws 4.27 mW at tt with the extracted clock path (power bench), 0.15 mW of logic apart. Each block on its own supply in the single-channel harness at tt (two paths at the channel rate) gives where it goes:
+
+| Block | Power at tt |
+|---|---|
+| spine buffer, driving two lines | 0.33 mW |
+| delay line, each | 0.19 mW |
+| three flops of a path | 0.04 mW |
+| switch driver, each | 0.16 mW |
+| track-and-hold at 400 MS/s, each | 0.30 mW |
+| comparator at 400 MS/s | 0.16 mW |
+
+Every path and the spine toggle at 800 MHz, so the clock distribution takes about half of the total. The six 2u/0.6u line drivers, long for matching, load the spine with about 75 fF a line. The common-mode lift and the faster strobe added about 0.2 mW. This is not fixed.
 
 **The line spread 0.70 ps channel to reference at tt.** Eight samples of the clock_skew deck at tt split the channel-to-reference sigma of 1.46 ps into 0.70 ps in the line, 0.52 ps in the edge gate, 0.45 ps in the switch and 0.50 ps in the sampler. Six separate 2u/0.6u drivers and two 2u/0.26u pull-downs in the restoring stage, with four times the area, brought the line to 0.60 ps and the total to 1.31 ps, but the drivers put about 300 fF on the spine and the path from the spine to the switch grew to 215 ps. A spine buffer ending in 32u/16u brought it back to 201 ps and the sigma to 1.16 ps, but the sharper input edge cut the range above mid-code at ff, 0 C to 6.05 ps (delay_line bench), so the spine stays at 16u/8u and the path is about 15 ps over its 200 ps budget.
 
@@ -209,9 +222,99 @@ Each block's shortest bench ran once outside CI at the crossings of the process,
 |---|---|---|---|---|
 | offset_trim, span below and above mid-code, largest step | 12.95, 12.76, 0.227 mV | 16.60, 16.34, 0.272 mV | 14.82, 14.58, 0.244 mV | 8.96, 8.82, 0.156 mV |
 | delay_line, span below and above mid-code, largest step | 14.03, 12.93, 0.479 ps | 14.17, 12.92, 0.498 ps | 11.07, 9.34, 0.410 ps | 11.12, 9.93, 0.388 ps |
-| sfdr | 35.6 dB | 65.6 dB | 80.1 dB | 77.9 dB |
+| sfdr | 35.6 dB (61.8 dB with the present strobe) | 65.6 dB | 80.1 dB | 77.9 dB |
 | capture, wrong bits and phase errors | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
 
 **The trim range falls to 8.9 mV at ss, 1.32 V, 0 C.** The three locked corners give 13.1 mV or more. The trim units sit low in the integration nodes' swing, and how the higher supply at a slow process moves that part of the swing has not been looked at. This is not fixed and stands in signoff/pending as crossed_trim_span.
 
-**SFDR falls to 35.6 dB at ss, 1.08 V, 0 C with bcs passives.** The gain drops to 0.910 and the error follows the signal up to 7.3 mV. The bootstrap capacitor charges to 0.90 V there against 0.93 V at the slow corner, and the switch's gate stands 0.85 to 0.90 V above the input, falling as the input rises (scratch probe of the sampler core at both points). This run used the strobe that lasts until the next rising edge, which also brought the slow corner down to 36.9 dB (below), so the late comparator reset is the more likely cause, which is not confirmed. This is not fixed and stands in signoff/pending as crossed_sfdr.
+**SFDR fell to 35.6 dB at ss, 1.08 V, 0 C with bcs passives.** The gain dropped to 0.910 and the error followed the signal up to 7.3 mV. That run used the strobe that lasted until the next rising edge, whose late comparator reset also brought the slow corner down to 36.9 dB. With the strobe ending on the spine edge and the held common mode lifted (see the direct sampling path), the same crossing gives 61.8 dB (sfdr bench with signoff/crossed.toml), so the late reset was the cause.
+
+## Clock path layout
+
+layout/clock_path.tcl draws the four leaf cells, one sampler path and the clock path in one Magic run and writes their GDS and .mag files to build/layout. `make -f layout/layout.mk layout` runs it and renders build/layout/clock_path.png. The faults below showed in `signoff run signoff/dev_layout.toml --only drc,lvs` on a scratch configuration of kind analog, whose logs are in build/signoff/dev_layout.
+
+**The first delay line shorted n1 to both rails.** Every drain got 0.4 um more metal 1 for the least metal area, and on the 2u and 4u drivers that reached the rails. Only drains narrower than 1 um are lengthened now.
+
+**The dummy units at the right end of the capacitor rows floated.** Their ties ran to a vss line at the far end of the cell, past the code switches, instead of the end of the rows. The second vss line now stands at the end of the rows.
+
+**The enable and clock straps of the switch driver stood 0.11 um apart (M1.b).** Every gate strap had been widened to 0.4 um for its metal area, which its 0.74 um height already gives. Straps now take the width of their contacts.
+
+**The series nodes x1 and y2 of the retime flop fell below the least metal 1 area (M1.d).** Each is a single contact column, so both are lengthened by 0.4 um away from the gate straps.
+
+**A rerun kept the previous run's instances.** Loading a cell read its saved .mag, and erasing its paint left the old subcells, which overlapped the new ones and gave contact bars (CntB) in the clock path. The script now deletes a cell's saved file before drawing it.
+
+**The power trunks missed every path, and the spine buffer's well came within 0.2 um of the reference delay line's (NW.b).** The clock path mapped points of a path as if its origin were its box corner, which lies 0.8 um away. LVS then found vdd and vss without any devices. Every point is now mapped through the placed box.
+
+**The spine tap's metal 2 pad left a notch beside the spine buffer's drain strap (M2.b).** The pad now runs along the buffer's output connector.
+
+**The clock path netlist holds its estimated wire loads as ideal capacitors, which the match refuses.** The script copies spice/clock_path.spice without its cw lines to build/layout/clock_path.spice for the match. The drawn wires replace those estimates once the extracted clock path is simulated.
+
+Extracted wiring on the nets of interest, as totals of every extracted capacitor on the net, against the estimates that spice/clock_path.spice adds to its schematic (signoff extract, build/extracted/clock_path.spice):
+
+| Net | Extracted | Estimate | Spread over the five paths |
+|---|---|---|---|
+| spine | 30.9 fF | 25 fF | one net |
+| delayed clock of each path | 12.9 fF | 3 fF | 12.90 to 12.95 fF |
+| track of each path, to the block edge | 5.9 fF | 10 fF to the tah | 5.86 to 5.87 fF |
+| strobe of each path, to the block edge | 1.6 fF | 5 fF to the comparator | 1.60 to 1.63 fF |
+| n1 of each delay line | 31.3 fF | none | 31.30 to 31.32 fF |
+
+**Each delay line's n1 carries 31 fF of wiring that the schematic never had.** n1 runs along both unit rows on metal 1 and drops to them on metal 3. 21 fF of its wiring goes to the supplies and 9 fF to the code switch outputs. The redraw below cuts it to 20 fF.
+
+**n1 carried 31 fF because each unit row had its own gate strap beside a vss line, and every gate its own contact.** Moving the two straps to metal 2 over the units left 27.9 fF, as every gate then needed a metal 1 pad and a via. The two units of a slot now share one poly line and one contact, on a single metal 1 strap midway between the rows and more than 2 um from either rail. Row b's loops face the bus channel below it, and row a's loops face the vss rail and drop to the channel on metal 3. The slot under bit 0, which row b leaves empty, keeps the same poly line, so every live unit sees the same wiring. n1 now carries 20.0 fF, of which 8.4 fF goes to vss, 2.1 fF to vdd and 8.3 fF to the code switch outputs, mostly the units' own poly beside their contacts (signoff extract on dev_layout). The delayed clock still carries 13.0 fF. About 3 fF of it is the 42 um run on metal 4 from the line's output to the driver, whose length the placement sets, and the rest lies in the driver's and flops' gate wiring.
+
+**The switch driver's strobe group no longer matched its schematic.** The strobe gate's series PMOS and the strobe buffer grew, and the gate now ends the strobe on the spine's inverse from a new inverter, with the spine as a new port, so LVS refused the drawn driver (signoff run on dev_layout_cp). The group is redrawn from the new netlist, and the buffer's last NMOS is drawn as 2u fingers, as 4u does not fit under the driver's n row. Each path carries the spine from its tap to the driver on metal 4, 0.8 um above the tap's row because the held riser's pad sits on that row, and drops to the inverter on metal 5. The spine then carries 52.9 fF of wiring against 30.9 fF before, 2.1 fF of it to each path's clkb, whose riser runs 0.66 um beside the spine's drop (signoff extract on dev_layout).
+
+**The delay span misses at fast, 0 C on the extracted clock path.** The delay_line bench on the extracted path gives these figures, with the schematic's from the CI run in brackets (signoff run on dev_layout_cp, in a copy of the deck without its .include and with 2 ns after the last edge). The deck has changed since the CI run, with one warm-up edge and the reference and dummy paths held disabled, and it has not been run on the schematic since.
+
+| Corner | Span below mid-code | Span above mid-code | Largest step | Smallest step | Strobe interval |
+|---|---|---|---|---|---|
+| tt, 0 C | 9.66 ps (11.61) | 9.45 ps (10.28) | 0.363 ps (0.407) | 0.265 ps | 207.3 ps (199.3) |
+| tt, 105 C | 12.29 ps (14.12) | 11.02 ps (12.94) | 0.443 ps (0.503) | 0.332 ps | 215.6 ps (205.3) |
+| slow, 0 C | 11.96 ps (14.03) | 11.27 ps (12.93) | 0.441 ps (0.479) | 0.313 ps | 347.0 ps (337.1) |
+| slow, 105 C | 15.25 ps (17.63) | 14.08 ps (16.15) | 0.534 ps (0.596) | 0.413 ps | 345.7 ps (331.6) |
+| fast, 0 C | 7.27 ps (8.88) | 7.88 ps (8.30) | 0.318 ps (0.357) | 0.201 ps | 139.8 ps (133.4) |
+| fast, 105 C | 9.17 ps (11.07) | 8.68 ps (9.34) | 0.375 ps (0.411) | 0.236 ps | 151.2 ps (143.7) |
+
+These runs had the driver before its spine input, whose clkb inverter of 2u and 1.5u loaded the delayed clock. With the present driver the bench gives 16.14 ps below and 14.76 ps above mid-code, a largest step of 0.566 ps and a strobe interval of 353.7 ps at slow, 105 C, and 9.06 ps, 6.76 ps, 0.360 ps and 144.0 ps at fast, 0 C (signoff sim on dev_layout_v3). The step row holds everywhere, but the span above mid-code misses 8 ps at fast, 0 C by 1.24 ps. The wiring on n1 costs span and step alike. At slow, 105 C the first layout, with 31 fF on n1, gave 14.35 ps, 13.38 ps and 0.511 ps, so each fF there costs about 1% of the span. The layout can still give back the 10.5 fF of n1 wiring to the supplies, which would recover about 10%, not the 16% that the span above mid-code needs at fast, 0 C. The span there moved from 7.88 ps to 6.76 ps with the driver alone, while the span below grew from 7.27 ps to 9.06 ps, so the driver's change bears on the split between the two. This is not fixed.
+
+**An unmirrored channel 1 moves the hold-edge skew by 0.02 to 0.05 ps.** The hold_skew bench gives 0.022 ps at tt, 0.088 ps at slow and 0.010 ps at fast on the drawn clock path, and 0.051, 0.136 and 0.031 ps with channel 1 drawn unmirrored (signoff sim on scratch configurations of the two layouts). The fault moves channel 0's skew more than channel 1's, through the reference path's new neighbour. Every path is the same cell with the same internal wiring, and channel 1's spine tap lies 22.65 um from the feed when mirrored and 23.0 um when not, against 23.0 um for channel 0, so the mirror changes little but which neighbour faces which side. The planted fault therefore does not fail the row. This is not fixed.
+
+## Short delay and reset benches
+
+**The delay_line bench simulated loads that never reach a channel's edge.** It ran five samplers and five comparators held in reset on the hold nodes, and took 13.2 CPU minutes at tt, 0 C on one core here (14 to 15 minutes a run in the CI run). The bench now keeps the whole clock path, the two channel samplers on their track pins, and each channel strobe's load as in the sampler core, a comparator and the sub-ADC clock buffer. The reference and dummy paths are held disabled, so their lines still toggle on the spine and their drivers still load their delayed clocks, and their samplers and all comparators on the hold nodes are gone. In scratch probes at tt, holding those paths still moved the channels' hold edges by 0.02 ps, and a comparator input of 200 mV instead of the held value moved the strobe by 0.02 ps. Each channel warms up for one hold edge instead of two, from the operating point, and the run stops 1.5 ns after the last edge. Against the CI run of the old bench on the same netlists, the spans agree within 0.012 ps, the worst step within 0.001 ps and every step within 0.003 ps at all six points, tt, slow and fast at 0 C and 105 C. A run takes 7.5 to 9.4 CPU minutes on a busy machine, against 13.2 for the old bench there (delay_line runs on copies of the CI netlists).
+
+**The 20 fF strobe estimate made the strobe interval 13 to 22 ps short.** A comparator clock pin and the sub-ADC clock buffer load each channel strobe in the sampler core, and they make the strobe rise later than 20 fF does. On the CI netlists strobe_interval_ps reads 146.2 ps instead of 133.4 ps at fast, 0 C, the shortest point, and 13 to 22 ps more than before at the other five. The 20 fF loads on the dummy strobes in the sampler core are the same estimate.
+
+**A coarser grid moved the spans.** A 25 ps grid at reltol=1e-3 moved the spans at fast, 0 C by 0.63 and 1.95 ps, and a 20 ps grid at reltol=1e-4 by 0.27 and 0.50 ps while it saved no CPU time (scratch runs c25 and c20). The grid stays at 15 ps.
+
+**The delay_line bench still takes about twice its 4-minute share.** Five delay lines of 91 devices each stay on the spine, and the grid cannot grow, so each run costs 7.5 to 9.4 CPU minutes. This is not fixed.
+
+**Parallel copies did not shorten reset_align.** Eight runs, one for each release phase, of six phase generators (one for each divider start state) and four free-running divider pairs, took 114 CPU seconds a run at tt, about 15 minutes a corner and no less than the 48 cases in sequence (scratch run at tt, stopped after the first run). The cost follows devices times time points, and each case's phase generator keeps all of its 411 devices because the first frame word is checked. The free-running dividers ride along in every case and make the run about a fifth longer. The bench is unchanged and still takes 12 to 15 CPU minutes a corner. This is not fixed.
+
+## Short skew bench
+
+**The clock_skew bench took 4.2 CPU minutes a sample.** It recorded 23.5 ns, skipped 6 ns and fitted six held values a channel against the tone (1994 s for eight samples at tt). The bench now compares each channel with the reference at its two coincident instants only, one on a rising and one on a falling zero crossing of the tone, so the offset difference cancels and the gain difference does not enter. It starts from a set state and stops at 14.1 ns after edge 10. One sample took 116 s at tt (929 s for eight), 70 s at slow and 96 s at fast, on a machine shared with other runs. That is 2.1 times shorter, but still above the 30 s share of the budget.
+
+**A pure tone cannot put both channels on both slopes.** A channel samples every second edge, so a tone that crosses zero at both of one channel's coincident instants with opposite slopes sits at a peak at the other channel's. The tone's phase now steps between samples, 0.8 to 1.0 ns after a master edge, when every sampler holds and none is read.
+
+**A held value keeps 0.16% of the sample before it.** With the samples before the pairs at ±162 mV, the first stepped tone gave +0.33 ps on channel 0 and -0.30 ps on channel 1 without mismatch, signs that follow those earlier samples. With the earlier samples at one level for both pairs of a channel, both channels read -0.02 ps, and the offsets left by earlier samples at 0.87 and 0.5 of full scale (+0.40 and +0.23 mV) give the coefficient. A sine fit reads this memory as a phase, about -1.0 ps for a channel against the reference at 466.7 MHz, which is the systematic part of the old bench.
+
+**The first hold after a cold start was 0.3 to 0.55 mV off.** The bootstrap capacitors reached only 1.188 V by the first track, against 1.198 V in steady state (scratch probe at tt). The harness now starts every hold node at 0.6 V and every bootstrap top plate at the supply, and the pair at edge 1 then matches the same pair twelve edges later within 0.014 mV.
+
+**The late read moved with the comparator.** From about 300 ps after the hold edge the strobe moves the held value by several mV, and a mismatched hold node drifts by 1 to 2 mV/ns. The bench reads 120 ps after the switch gate passes 1.05 V, where the value is flat within 0.01 mV without mismatch, and the post fails a read where it moves more than 0.2 mV within 20 ps.
+
+**Loose time steps shifted every edge.** Against reltol=2e-5, trtol=25 left held values up to 1.5 mV off but the channel-to-reference differences within 0.11 mV and the skews within 0.05 ps (two samples at tt). trtol=50 put one skew 0.17 ps off, and trapezoidal integration 0.1 to 3.5 ps.
+
+**The tone's zero crossing missed the instant at slow.** The instant lies 374 ps after the clock source's edge at tt, 564 ps at slow and 293 ps at fast, so a fixed zero put the slow pairs 190 ps off and the fast ones at ±71 mV, where the memory no longer cancels (±0.15 ps). The harness now sets the zero from the supply, and the post refuses a pair more than a tenth of full scale from zero.
+
+**The short bench reads about 1 ps later than the fitted one.** On the same netlists and mismatch samples, the channel-to-reference skew differs as below (old: the fitted bench of 23.5 ns, new: the coincident pairs). The line, edge-gate and switch stages agree within 0.12 ps in every run, so the whole difference lies in the sampler stage, where the fit reads the held value's memory of the sample before as a phase. Over the eight values at tt the difference is +0.99 ps with a spread of 0.15 ps, and two samples rerun after the switch driver's strobe changed gave +0.91 to +1.43 ps. Without mismatch the short bench puts both channels within 0.15 ps of the reference at every corner, while the fitted bench put them 1.1 to 2.5 ps early, and 1.4 ps apart at slow.
+
+| Run | Old, channel 0 | New, channel 0 | Old, channel 1 | New, channel 1 |
+|---|---|---|---|---|
+| tt, sample 1 | -3.42 ps | -2.55 ps | -0.83 ps | +0.27 ps |
+| tt, sample 2 | -0.91 ps | +0.38 ps | -3.22 ps | -2.29 ps |
+| tt, sample 3 | +0.21 ps | +1.17 ps | -0.85 ps | +0.00 ps |
+| tt, sample 4 | -0.42 ps | +0.43 ps | -0.00 ps | +1.07 ps |
+| slow, no mismatch | -2.49 ps | -0.08 ps | -1.10 ps | -0.14 ps |
+| fast, no mismatch | -1.17 ps | -0.00 ps | -1.17 ps | -0.00 ps |
