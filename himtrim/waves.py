@@ -219,14 +219,15 @@ def coincident_stages(waves, channel, level, settle, gate_level=None, window=100
 
 # Coincident pairs on a recorded source
 
-def held_values(waves, sampler, level, settle, gate_level, read_after, around=20e-12, flat=0.2e-3):
+def held_values(waves, sampler, level, settle, gate_level, read_after, around=20e-12, flat=0.4e-3):
     """Held values read read_after past the switch gate's fall through gate_level, each credited
     to the master edge before its hold edge.
 
     The read must find the held value flat within flat over around either side of it, so that it
     lies after the switch has turned off and before the comparator's strobe reaches the hold
-    node. A mismatched sampler's held value still drifts by about 2 mV/ns, which the default
-    passes. Holds whose read falls beyond the record are left out.
+    node. A mismatched sampler's held value still drifts by up to about 7 mV/ns while the
+    common-mode lift settles, which the default passes. Holds whose read falls beyond the
+    record are left out.
     """
     time, master, track, gate, held = need(waves, "time", "master", "track" + sampler, "gate" + sampler, "hold" + sampler)
     if read_after <= 0:

@@ -81,6 +81,10 @@ def test_held_values_need_a_settled_hold_at_the_read():
         waves.held_values(data, "0", 0.6, 0.0, 1.05, 2.2e-9)
     with pytest.raises(MeasureError, match="after the switch gate"):
         waves.held_values(data, "0", 0.6, 0.0, 1.05, 0.0)
+    # A hold node that drifts 7 mV/ns while the lift settles still reads
+    drifting = dict(data)
+    drifting["hold0"] = data["hold0"] - 7e6 * data["time"]
+    assert waves.held_values(drifting, "0", 0.6, 0.0, 1.05, READ)["held"].size == 6
     # A hold node that droops 20 mV/ns is not flat at the read
     data["hold0"] = data["hold0"] - 20e6 * data["time"]
     with pytest.raises(MeasureError, match="moves by"):

@@ -133,6 +133,8 @@ The path from the spine to the switch takes 215.2 to 219.7 ps over the samples, 
 
 **The tighter tolerance doubled the run time.** KLU brought one clock_skew sample at tt from 4.3 to 3.5 CPU minutes with the same skews to 0.03 ps, so the sampled benches use it. None of them runs .noise, which KLU breaks. The top bench now fits 48 samples a channel over 132 ns instead of 128 over 330 ns. Each channel steps 3/128 of a cycle along the tone's alias at every sample, so 48 samples cover the whole sine with 16 in each n mod 6 class.
 
+**reltol=1e-4 with gear leaves 0.5 to 0.76 mV on a held value in the whole front end.** Against gear at reltol=1e-5 over the first 30 ns of the top bench, the held values differ by up to 0.50 mV at tt and 0.76 mV at slow, most of it a per-channel offset that the fit takes out. The trapezoidal rule at 1e-4 gives 0.30 and 0.36 mV and 30% fewer iterations (scratch runs of the top deck). The 0.3 mV aim for sampled benches is therefore not met by top, sfdr and clock_skew as they run now.
+
 ## Track-and-hold rework
 
 **The switch conducted 200 ps or more after the track edge.** The bottom plate was released by a slow chain and the gate PMOS was 3u. A series pair now releases the plate three stages after the track edge and grounds it two stages after the hold edge, and MPG is 12u, MZC 2u and MBI 6u. Conduction starts 133 ps after the track pin's 50% point at tt (229 ps at slow), against 217 and 358 ps before. Much of what is left is the track pin's own 190 ps rise at tt, set by the switch driver's NAND stack.
@@ -303,6 +305,8 @@ These runs had the driver before its spine input, whose clkb inverter of 2u and 
 **The first hold after a cold start was 0.3 to 0.55 mV off.** The bootstrap capacitors reached only 1.188 V by the first track, against 1.198 V in steady state (scratch probe at tt). The harness now starts every hold node at 0.6 V and every bootstrap top plate at the supply, and the pair at edge 1 then matches the same pair twelve edges later within 0.014 mV.
 
 **The late read moved with the comparator.** From about 300 ps after the hold edge the strobe moves the held value by several mV, and a mismatched hold node drifts by 1 to 2 mV/ns. The bench reads 120 ps after the switch gate passes 1.05 V, where the value is flat within 0.01 mV without mismatch, and the post fails a read where it moves more than 0.2 mV within 20 ps.
+
+**The common-mode lift moved mismatched held values at the read.** In the CI run of the present circuit, 4 of the 60 clock_skew samples (fast 1, 9 and 14, tt 14) stopped in the post, because a held value moved by 0.21 to 0.29 mV within 20 ps of its read. With mismatch the lift steps the two sides of a hold node slightly apart while it rises, 120 to 200 ps after the hold edge, so a held value drifts by up to 7 mV/ns there. No fixed read time between 70 and 160 ps after the gate passed 1.05 V read every sample, and the skews read at 100, 120 and 140 ps agree within 0.014 ps, because both reads of a pair drift alike. The post now accepts 0.4 mV within 20 ps, which still refuses a 20 mV/ns droop, the switch turning off and the strobe's kick. Re-run on the 60 waveforms of that CI run, it reads every sample, from -4.17 to 3.30 ps.
 
 **Loose time steps shifted every edge.** Against reltol=2e-5, trtol=25 left held values up to 1.5 mV off but the channel-to-reference differences within 0.11 mV and the skews within 0.05 ps (two samples at tt). trtol=50 put one skew 0.17 ps off, and trapezoidal integration 0.1 to 3.5 ps.
 
