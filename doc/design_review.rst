@@ -81,24 +81,34 @@ The plan was reviewed before any circuit existed, against the specification only
      - Dummies with a fixed extra delay close 57 ps after the channel in two classes of three, which moves the channel's instant by 0.4 to 1.8 ps between classes.
      - Degrades function rows and image
      - Dummy paths are exact replicas of the reference path.
-     - top bench, row class_spread at tt, slow and fast: 0.36 ps at tt and 0.03 ps at fast, 1.76 ps at slow, which is pending.
+     - top bench, row class_spread at tt, slow and fast: 0.056 ps at tt, 0.353 ps at slow and 0.138 ps at fast on the extracted clock path (ci run of the README).
    * - R15
      - A 50 ps loaded node with a slow output edge adds 0.54 to 0.63 ps channel to reference in the next stage alone.
      - Blocks skew_before_calibration
      - Stages near 30 ps built from separate instances, and one stage table.
-     - Stage table in the design notes, from the 20 clock_skew samples at tt. The path takes about 216 ps against 200 ps, which is pending with the sigma.
+     - Stage table in the design notes, from the 20 clock_skew samples at tt. The extracted path takes 209 to 213 ps at tt against 200 ps, and the sigma stays above its 0.8 ps target.
    * - R16
      - Every delay line and driver input now toggles at 800 MHz, which puts the clock path near 1.7 mW.
      - Blocks power if the estimate is low
      - Decision capture and the frame clock sit on their own supply pin (vddl), which the power bench reads apart.
-     - power bench, row power, with logic_mw printed beside it: 4.00 mW against 3.5 mW, pending.
+     - power bench, row power, with logic_mw printed beside it: 4.27 mW on the extracted clock path against 3.5 mW, pending.
    * - R17
      - The benches as first built take 246 to 323 CPU minutes, and some single runs exceed 20 minutes.
      - Degrades the CI time
      - At most 200 CPU minutes in all and 20 a run.
-     - Timed CI run; the README gives each bench's CPU time. About 508 CPU minutes, so this stays pending.
+     - Timed CI run; the README gives each bench's time. The clock_skew bench now takes two coincident pairs a channel, and the delay sweep holds the idle paths still, but the run still takes 542 CPU minutes, so this stays open.
    * - R18
      - The bootstrap plate dipped at track start, so MBZ carried 1.30 V at tt and 1.40 V at fast across its gate oxide.
      - Degrades reliability
      - A plate-lift pair from the input at track start, and a row on the worst oxide voltage of any device.
-     - oxide bench, row oxide_stress at tt, slow and fast: MBZ now sees 1.23 V at tt and 1.34 V at fast, but flop nodes and inverter overshoot reach 1.39 V at tt and 1.48 V at fast, pending.
+     - oxide bench, row oxide_stress at tt, slow and fast: MBZ now sees 1.23 V at tt and 1.34 V at fast, but flop nodes and inverter overshoot reach 1.39 V at tt and 1.49 V at fast, pending.
+   * - R19
+     - The switch's charge leaves the held common mode 68 to 87 mV below the input's 0.6 V, where the comparator's input pair at ss, 0 C decides 50 mV in 1.0 ns and 8 mV not within its strobe.
+     - Blocks capture_errors and function_corners at slow
+     - Each track-and-hold lifts its hold nodes after the switch opens through 30 fF a side from an inverter on its own delayed clock, which moves only the common mode.
+     - top bench at every corner: no capture error, 1.39 mV of worst fit error at slow; single-channel harness probes in the design notes.
+   * - R20
+     - A strobe that ends at the delayed clock's next rising edge leaves the comparator only 290 ps to reset before the read at slow, and its reset moves the held value by up to 3.3 mV.
+     - Blocks sfdr at slow
+     - The strobe ends on the spine's rising edge through one inverter in each switch driver, 453 ps before the read at slow.
+     - sfdr bench: 60.6 dB at slow, 77.6 dB at tt and 80.6 dB at fast, and 61.8 dB at ss, 1.08 V, 0 C with bcs passives. With the spine now feeding the drivers, the extracted delay range above mid-code at fast, 0 C fell from 7.88 to 6.76 ps, which is pending.
