@@ -259,11 +259,10 @@ def held_values(waves, sampler, level, settle, gate_level, read_after, around=20
     return {"edge": index.astype(int), "instant": instant, "held": value}
 
 
-def source_at(time, source, instants):
-    """Recorded source and its slope at the given instants."""
+def source_at(time, source, slope, instants):
+    """Recorded source and its slope (np.gradient of the source, taken once) at the given instants."""
     if np.min(instants) < time[0] or np.max(instants) > time[-1]:
         raise MeasureError("an instant lies outside the recorded source")
-    slope = np.gradient(source, time)
     return np.interp(instants, time, source), np.interp(instants, time, slope)
 
 
@@ -275,13 +274,14 @@ def fit_source(record, time, source, span=(-0.5e-9, 1.5e-9), resolution=2e-12, r
     instants, held = record["instant"], record["held"]
     if held.size < 3:
         raise MeasureError(f"a source fit needs three samples, got {held.size}")
+    slope_of_source = np.gradient(source, time)
 
     # Search the delay on a grid that keeps every instant within the record
     low = max(span[0], time[0] - np.min(instants))
     high = min(span[1], time[-1] - np.max(instants))
     best = None
     for delay in np.arange(low, high, resolution):
-        value, _ = source_at(time, source, instants + delay)
+        value, _ = source_at(time, source, slope_of_source, instants + delay)
         basis = np.column_stack([value, np.ones_like(value)])
         _, residual, rank, _ = np.linalg.lstsq(basis, held, rcond=None)
         if rank < 2:
@@ -295,7 +295,7 @@ def fit_source(record, time, source, span=(-0.5e-9, 1.5e-9), resolution=2e-12, r
 
     # Refine the delay
     for _ in range(rounds):
-        value, slope = source_at(time, source, instants + delay)
+        value, slope = source_at(time, source, slope_of_source, instants + delay)
         basis = np.column_stack([value, slope, np.ones_like(value)])
         (gain, moved, offset), *_ = np.linalg.lstsq(basis, held, rcond=None)
         if gain <= 0:
@@ -303,7 +303,7 @@ def fit_source(record, time, source, span=(-0.5e-9, 1.5e-9), resolution=2e-12, r
         delay += moved / gain
         if abs(moved / gain) < 1e-16:
             break
-    value, _ = source_at(time, source, instants + delay)
+    value, _ = source_at(time, source, slope_of_source, instants + delay)
     basis = np.column_stack([value, np.ones_like(value)])
     (gain, offset), *_ = np.linalg.lstsq(basis, held, rcond=None)
     return {"gain": float(gain), "delay": float(delay), "offset": float(offset),
@@ -326,9 +326,10 @@ def coincident_skew(channel, reference, time, source, gain, delay, rounds=5):
     instants = np.array([mine[edge][0] for edge in common])
     differences = np.array([mine[edge][1] - theirs[edge] for edge in common])
     amplitude = 0.5 * (np.max(source) - np.min(source))
+    slope_of_source = np.gradient(source, time)
     skew = 0.0
     for _ in range(rounds):
-        value, slope = source_at(time, source, instants + delay - skew)
+        value, slope = source_at(time, source, slope_of_source, instants + delay - skew)
         if not (np.any(slope > 0) and np.any(slope < 0)):
             raise MeasureError("coincident pairs on both a rising and a falling slope are needed")
         far = np.abs(value) > 0.1 * amplitude

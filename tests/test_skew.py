@@ -7,6 +7,7 @@ import pytest
 
 from himtrim import post, waves
 from himtrim.measure import MeasureError
+from signals import square
 
 TONE = 466.6666667e6
 PERIOD = 1.25e-9
@@ -15,17 +16,6 @@ FIRST_EDGE = 0.65e-9
 INSTANT = 0.3e-9
 READ = 120e-12
 HOLDS = {"0": range(1, 12, 2), "1": range(2, 12, 2), "r": range(1, 12, 3)}
-
-
-def square(time, rises, width, vdd=1.2, edge=20e-12):
-    """Pulses with linear edges that cross vdd/2 exactly at each rise and rise + width."""
-    points_t, points_v = [time[0]], [0.0]
-    for start in rises:
-        points_t += [start - edge / 2, start + edge / 2, start + width - edge / 2, start + width + edge / 2]
-        points_v += [0.0, vdd, vdd, 0.0]
-    points_t.append(time[-1])
-    points_v.append(0.0)
-    return np.interp(time, points_t, points_v)
 
 
 def stepped_source(time, zero=FIRST_EDGE + PERIOD + INSTANT):
