@@ -59,20 +59,9 @@ vlo lo 0 0
 .include benches/channel_loads.spice
 
 * Phases
-* A phase high at master edge e lets its sampler hold at edge e + 1, and changes 100 ps after
-* a master falling edge, as the dividers' do. Edge e is slot e + 5 of the frame, so channel 0
-* and the reference hold together at edges 1 and 7, and channel 1 and the reference at 4 and 10.
-.param phase_lead={period / 2 - 0.1n}
-vph0 ph0src 0 pulse(0 {vdd} {first_edge - phase_lead} 25p 25p {period - 25p} {2 * period})
-vph1 ph1src 0 pulse(0 {vdd} {first_edge + period - phase_lead} 25p 25p {period - 25p} {2 * period})
-vphr phrsrc 0 pulse(0 {vdd} {first_edge - phase_lead} 25p 25p {period - 25p} {3 * period})
-vphd1 phd1src 0 pulse(0 {vdd} {first_edge + period - phase_lead} 25p 25p {period - 25p} {3 * period})
-vphd2 phd2src 0 pulse(0 {vdd} {first_edge + 2 * period - phase_lead} 25p 25p {period - 25p} {3 * period})
-xph0buf ph0src ph0 vddb 0 clock_buffer
-xph1buf ph1src ph1 vddb 0 clock_buffer
-xphrbuf phrsrc phr vddb 0 clock_buffer
-xphd1buf phd1src phd1 vddb 0 clock_buffer
-xphd2buf phd2src phd2 vddb 0 clock_buffer
+* Channel 0 and the reference hold together at edges 1 and 7, and channel 1 and the reference
+* at 4 and 10.
+.include benches/ideal_phases.spice
 
 * Samplers at delay code 32 and trim code 64
 .subckt sampler_bench inp inn clk ph0 ph1 phr phd1 phd2 hold0p hold0n hold1p hold1n clk0 clk1 hi lo vdd vss
