@@ -46,7 +46,7 @@ The first frame word after reset carries a wrong decision, so the calibration lo
 
 Every figure is from the run named beside it. A row not met stands in signoff/pending with its figure and reason.
 
-The clock path is drawn (layout/clock_path.tcl) and passes the kit's DRC and LVS. Every bench that places the clock path simulates its extracted netlist, so the delay, skew and power rows are judged on it. The single-channel sfdr harness places the clock path's leaf cells on their own and keeps their schematics with estimated wire loads. The track-and-holds, comparators and phase generator are schematics. The run named "ci" is one whole run of `.ci/run` in a fresh clone beside a copy of shared, with an empty HOME, on 2026-12-20 from 19:23 UTC at commit faf885a, while other simulations shared the machine. It took 88 minutes and `.ci/run` exited with an error. Its himtrim configuration ended `SIGNOFF FAIL`, because 4 of the 60 clock_skew samples stopped in their post (the held value drifted while the common-mode lift settled), and everything else that failed stood in signoff/pending. The post now accepts that drift. Re-run on the 60 waveforms of that run it reads every sample, and the skew figures below come from that re-run.
+The clock path is drawn (layout/clock_path.tcl) and passes the kit's DRC and LVS. Every bench that places the clock path simulates its extracted netlist, so the delay, skew and power rows are judged on it. The single-channel sfdr harness places the clock path's leaf cells on their own and keeps their schematics with estimated wire loads. The track-and-holds, comparators and phase generator are schematics. The run named "ci" is one whole run of `.ci/run` in a fresh clone beside a copy of shared, with an empty HOME, on 2026-12-20 from 19:23 UTC at commit faf885a, while other simulations shared the machine. It took 88 minutes and `.ci/run` exited with an error. Its himtrim configuration ended `SIGNOFF FAIL`, because 4 of the 60 clock_skew samples stopped in their post (the held value drifted while the common-mode lift settled), and everything else that failed stood in signoff/pending. The post now accepts that drift. Re-run on the 60 waveforms of that run it reads every sample, and the skew figures below come from that re-run. Two later changes move no figure: the skew fit now takes the source's slope once, and the skew and hold-skew benches share one include for their phases. Rerun, clock_skew samples 1 and 2 at tt, the hold_skew bench at tt and four re-posted clock_skew samples repeat that run's values.
 
 | Row | Limit | Worst figure | At | Run | State |
 |---|---|---|---|---|---|
