@@ -1,7 +1,6 @@
 * Single-channel harness
 * Channel 0 alone with its own path, comparator and sub-ADC load, beside the one
-* divide-by-three sampler that tracks with it before every instant (its comparator
-* held in reset, as on a dummy).
+* divide-by-three sampler that tracks with it before every instant, loaded as a dummy.
 .include benches/stimulus.spice
 
 * Phase
@@ -21,6 +20,7 @@ xheld0 en0 clk0 held0 vdd vss retime_flop
 xdriver0 clk0 en0 armed0 held0 track0 strobe0 clkb0 spine vdd vss switch_driver
 xtah0 inp inn track0 hold0p hold0n vdd vss tah
 xcmp0 hold0p hold0n strobe0 hi lo lo lo lo lo lo dec0 dec0b vdd vss comparator
+xclk0 strobe0 clk0 vdd vss clock_buffer
 
 * Companion sampler on the same phase
 xlinec spine clkc hi lo lo lo lo lo vdd vss delay_line
@@ -29,9 +29,9 @@ xarmc enc clkbc armedc vdd vss retime_flop
 xheldc enc clkc heldc vdd vss retime_flop
 xdriverc clkc enc armedc heldc trackc strobec clkbc spine vdd vss switch_driver
 xtahc inp inn trackc holdcp holdcn vdd vss tah
-xcmpc holdcp holdcn vss hi lo lo lo lo lo lo decc deccb vdd vss comparator
+xcmpc holdcp holdcn strobec vdd vss comparator_load
 xloadc holdcp holdcn vss adc_load
-cstrobec strobec vss 20f
+xclkc strobec clkc_replica vdd vss clock_buffer
 
 * Wire estimates, as in the front end
 cwspine spine vss 25f

@@ -25,7 +25,7 @@ let master = v(clk)
 let source = v(srcp) - v(srcn)
 let hold0 = v(hold0p) - v(hold0n)
 let hold1 = v(hold1p) - v(hold1n)
-let holdr = v(xdut.xcore.holdrp) - v(xdut.xcore.holdrn)
+let holdr = v(xdut.holdrp) - v(xdut.holdrn)
 let track0 = v(xdut.xcore.track0)
 let track1 = v(xdut.xcore.track1)
 let trackr = v(xdut.xcore.trackr)
@@ -37,5 +37,8 @@ let gate0 = v(xdut.xcore.xtah0.gate_p)
 let gate1 = v(xdut.xcore.xtah1.gate_p)
 let gater = v(xdut.xcore.xtahr.gate_p)
 wrdata wave.txt master source hold0 hold1 holdr track0 track1 trackr spine clk0 clk1 clkr gate0 gate1 gater
+
+* Report the CPU time for the CI budget
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

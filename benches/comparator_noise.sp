@@ -72,5 +72,8 @@ let input_noise = sqrt(total) * 1e6
 let window_ps = $window_s * 1e12
 echo "window_ps = $&window_ps"
 echo "input_noise_uv = $&input_noise"
+
+* Report the CPU time for the CI budget
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

@@ -24,6 +24,6 @@ cw6 w6 0 3f
 cw7 w7 0 3f
 cframe frame 0 5f
 .save v(frame) v(w0) v(w1) v(w2) v(w3) v(w4) v(w5) v(w6) v(w7)
-.save v(clk) v(hold0p) v(hold0n) v(hold1p) v(hold1n) v(xdut.xcore.holdrp) v(xdut.xcore.holdrn)
+.save v(clk) v(hold0p) v(hold0n) v(hold1p) v(hold1n) v(xdut.holdrp) v(xdut.holdrn)
 + v(xdut.xcore.track0) v(xdut.xcore.track1) v(xdut.xcore.trackr)
 .csparam record_set=1

@@ -188,5 +188,8 @@ echo "offset_mid_mv = $&offset_mid"
 echo "span_below_mv = $&span_below"
 echo "span_above_mv = $&span_above"
 echo "step_max_mv = $&step_max"
+
+* Report the CPU time for the CI budget
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

@@ -11,5 +11,8 @@ set filetype=binary
 tran 5p 20n 12.4n 10p uic
 listing expand > listing.txt
 write oxide.raw
+
+* Report the CPU time for the CI budget
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

@@ -15,5 +15,8 @@ let supply_mw = -supply_current * vsup * 1e3
 let logic_mw = -logic_current * vsup * 1e3
 echo "supply_mw = $&supply_mw"
 echo "logic_mw = $&logic_mw"
+
+* Report the CPU time for the CI budget
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

@@ -21,7 +21,7 @@ if record_set = 2
   wrdata wave.txt master hold0 track0
 else
   let hold1 = v(hold1p) - v(hold1n)
-  let holdr = v(xdut.xcore.holdrp) - v(xdut.xcore.holdrn)
+  let holdr = v(xdut.holdrp) - v(xdut.holdrn)
   let track0 = v(xdut.xcore.track0)
   let track1 = v(xdut.xcore.track1)
   let trackr = v(xdut.xcore.trackr)
@@ -50,4 +50,7 @@ if record_set = 1
   let word7 = v(w7)
   wrdata wave.txt master hold0 hold1 holdr track0 track1 trackr frame word0 word1 word2 word3 word4 word5 word6 word7
 end
+
+* Report the CPU time for the CI budget
+shell sh $ROOT/benches/cpu_time.sh
 .endc

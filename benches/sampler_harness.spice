@@ -63,16 +63,21 @@ vlo lo 0 0
 * at 4 and 10.
 .include benches/ideal_phases.spice
 
-* Samplers at delay code 32 and trim code 64
+* Samplers at delay code 32
+* Every held value is read before its comparator's strobe rises, so the comparators of the
+* channels and the reference only load their hold nodes and strobes, and their load replicas
+* stand in for them.
 .subckt sampler_bench inp inn clk ph0 ph1 phr phd1 phd2 hold0p hold0n hold1p hold1n clk0 clk1 hi lo vdd vss
 xcore inp inn clk ph0 ph1 phr phd1 phd2
 + hi lo lo lo lo lo  hi lo lo lo lo lo
-+ hi lo lo lo lo lo lo  hi lo lo lo lo lo lo  hi lo lo lo lo lo lo
-+ hold0p hold0n hold1p hold1n clk0 clk1 dec0 dec1 decr vdd vss sampler_core
++ hold0p hold0n hold1p hold1n holdrp holdrn strobe0 strobe1 strober clk0 clk1 vdd vss sampler_core
+xcmp0 hold0p hold0n strobe0 vdd vss comparator_load
+xcmp1 hold1p hold1n strobe1 vdd vss comparator_load
+xcmpr holdrp holdrn strober vdd vss comparator_load
 .ends sampler_bench
 
 xdut inp inn clk ph0 ph1 phr phd1 phd2 hold0p hold0n hold1p hold1n clk0 clk1 hi lo vdd 0 sampler_bench
-.save v(clk) v(srcp) v(srcn) v(hold0p) v(hold0n) v(hold1p) v(hold1n) v(xdut.xcore.holdrp) v(xdut.xcore.holdrn)
+.save v(clk) v(srcp) v(srcn) v(hold0p) v(hold0n) v(hold1p) v(hold1n) v(xdut.holdrp) v(xdut.holdrn)
 + v(xdut.xcore.track0) v(xdut.xcore.track1) v(xdut.xcore.trackr) v(xdut.xcore.xclock.spine)
 + v(xdut.xcore.xclock.clk0) v(xdut.xcore.xclock.clk1) v(xdut.xcore.xclock.clkr)
 + v(xdut.xcore.xtah0.gate_p) v(xdut.xcore.xtah1.gate_p) v(xdut.xcore.xtahr.gate_p)
@@ -81,7 +86,7 @@ xdut inp inn clk ph0 ph1 phr phd1 phd2 hold0p hold0n hold1p hold1n clk0 clk1 hi 
 * Every hold node starts at the common mode and every bootstrap capacitor charged, as after a
 * hold of zero, so that the pair at edge 1 already finds its samplers as in steady state.
 .ic v(hold0p)=0.6 v(hold0n)=0.6 v(hold1p)=0.6 v(hold1n)=0.6
-+ v(xdut.xcore.holdrp)=0.6 v(xdut.xcore.holdrn)=0.6 v(xdut.xcore.holdd1p)=0.6 v(xdut.xcore.holdd1n)=0.6
++ v(xdut.holdrp)=0.6 v(xdut.holdrn)=0.6 v(xdut.xcore.holdd1p)=0.6 v(xdut.xcore.holdd1n)=0.6
 + v(xdut.xcore.holdd2p)=0.6 v(xdut.xcore.holdd2n)=0.6
 + v(xdut.xcore.xtah0.top_p)={vdd} v(xdut.xcore.xtah0.top_n)={vdd} v(xdut.xcore.xtah1.top_p)={vdd} v(xdut.xcore.xtah1.top_n)={vdd}
 + v(xdut.xcore.xtahr.top_p)={vdd} v(xdut.xcore.xtahr.top_n)={vdd} v(xdut.xcore.xtahd1.top_p)={vdd} v(xdut.xcore.xtahd1.top_n)={vdd}
