@@ -2,6 +2,7 @@
 
 import csv
 import math
+import operator
 from pathlib import Path
 
 import numpy as np
@@ -159,30 +160,73 @@ def fit_sine(times, values, frequency, amplitude, phase=0.0):
 
 # Spectrum
 
-def sfdr_db(samples):
-    """SFDR of coherently sampled data, no window: carrier against the largest other bin."""
-    samples = np.asarray(samples, dtype=float)
-    if samples.size < 16:
-        raise MeasureError("an SFDR needs at least 16 samples")
+def tone_bin(frequency, rate, count):
+    """Bin of a coherently sampled tone in the spectrum of count samples taken at rate, after aliasing."""
+    if frequency <= 0 or rate <= 0:
+        raise MeasureError("a tone bin needs a positive frequency and sample rate")
+    if count < 2:
+        raise MeasureError(f"a tone bin needs at least two samples, got {count}")
+    cycles = frequency * count / rate
+    whole = round(cycles)
+    if abs(cycles - whole) > 1e-6:
+        raise MeasureError(f"{frequency:.9g} Hz makes {cycles:.6f} cycles in {count} samples at {rate:.9g} Hz, "
+                           f"so it is not coherent")
+    folded = whole % count
+    return min(folded, count - folded)
+
+
+def carrier_spectrum(samples, carrier_bin, minimum=16):
+    """Power spectrum of a coherent record without its DC bin, after checking that the carrier is its largest bin."""
+    try:
+        samples = np.asarray(samples, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"the record is not numeric: {error}") from None
+    if samples.ndim != 1:
+        raise MeasureError(f"a spectrum needs a one-dimensional record, got shape {samples.shape}")
+    if samples.size < minimum:
+        raise MeasureError(f"a spectrum needs at least {minimum} samples, got {samples.size}")
+    if not np.all(np.isfinite(samples)):
+        raise MeasureError("the record holds a value that is not finite")
+    try:
+        carrier_bin = operator.index(carrier_bin)
+    except TypeError:
+        raise MeasureError(f"carrier bin {carrier_bin!r} is not a whole number") from None
+    if not 0 < carrier_bin < samples.size // 2:
+        raise MeasureError(f"carrier bin {carrier_bin} lies outside 1 to {samples.size // 2 - 1} "
+                           f"of a {samples.size}-sample record")
     spectrum = np.abs(np.fft.rfft(samples - samples.mean())) ** 2
     spectrum[0] = 0.0
-    carrier = int(np.argmax(spectrum))
+    if spectrum[carrier_bin] <= 0:
+        raise MeasureError(f"no carrier in bin {carrier_bin}")
+
+    # Refuse a record whose largest bin is not the carrier
+    largest = int(np.argmax(spectrum))
+    if largest != carrier_bin:
+        ratio = 10 * math.log10(spectrum[largest] / spectrum[carrier_bin])
+        raise MeasureError(f"the largest bin is {largest}, {ratio:.1f} dB above the carrier's bin {carrier_bin}")
+    return spectrum
+
+
+def sfdr_db(samples, carrier_bin):
+    """SFDR of coherently sampled data, no window: the carrier's bin against the largest other bin."""
+    spectrum = carrier_spectrum(samples, carrier_bin)
     others = spectrum.copy()
-    others[carrier] = 0.0
+    others[carrier_bin] = 0.0
     spur = float(np.max(others))
-    if spectrum[carrier] <= 0:
-        raise MeasureError("no carrier in the samples")
     if spur <= 0:
         return math.inf
-    return 10 * math.log10(spectrum[carrier] / spur)
+    return 10 * math.log10(spectrum[carrier_bin] / spur)
 
 
 def image_dbc(samples, carrier_bin):
     """Image of an interleaved record at fs/2 - fin, against the carrier, in dBc."""
-    samples = np.asarray(samples, dtype=float)
-    count = samples.size
-    if count % 2 or not 0 < carrier_bin < count // 2:
-        raise MeasureError("an image needs an even record and a carrier below fs/2")
-    spectrum = np.abs(np.fft.rfft(samples - samples.mean())) ** 2
+    count = np.size(samples)
+    if count % 2:
+        raise MeasureError(f"an image needs an even record, got {count} samples")
+    spectrum = carrier_spectrum(samples, carrier_bin)
     image = count // 2 - carrier_bin
+    if image == carrier_bin:
+        raise MeasureError(f"the image falls on the carrier's bin {carrier_bin}")
+    if spectrum[image] <= 0:
+        return -math.inf
     return 10 * math.log10(spectrum[image] / spectrum[carrier_bin])

@@ -9,7 +9,7 @@ import numpy as np
 
 from himtrim import waves
 from himtrim.measure import (
-    MeasureError, delay_line_figures, offset_trim_figures, read_table, sfdr_db, strobe_interval_figure, worst,
+    MeasureError, delay_line_figures, offset_trim_figures, read_table, sfdr_db, strobe_interval_figure, tone_bin, worst,
 )
 
 TONE_HZ = 390.625e6
@@ -92,9 +92,19 @@ def post_top(arguments):
 
 def post_sfdr(arguments):
     _, _, _, fits = sampled(arguments, ("0",))
-    held = fits["0"]["record"]["held"]
+    record = fits["0"]["record"]
+    held = record["held"]
     print(f"channel 0: {held.size} samples, worst error {np.max(np.abs(fits['0']['error'])) * 1e3:.3f} mV")
-    emit("sfdr_db", sfdr_db(held))
+
+    # Check that channel 0 holds on every second edge
+    steps = np.diff(record["edge"])
+    if np.any(steps != 2):
+        skipped = record["edge"][1:][steps != 2]
+        raise MeasureError(f"channel 0 does not hold every second master edge (at edges {skipped.tolist()[:5]})")
+
+    carrier = tone_bin(arguments.tone, 1 / (2 * waves.PERIOD), held.size)
+    print(f"channel 0: carrier expected in bin {carrier} of {held.size} samples")
+    emit("sfdr_db", sfdr_db(held, carrier))
 
 
 def post_clock_skew(arguments):

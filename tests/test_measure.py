@@ -14,6 +14,7 @@ from himtrim.measure import (
     strobe_interval_figure,
     read_table,
     sfdr_db,
+    tone_bin,
     worst,
 )
 
@@ -61,14 +62,14 @@ def test_sfdr_of_known_harmonic():
     count = 128
     phase = 2 * math.pi * 3 * np.arange(count) / count
     signal = np.sin(phase) + 10 ** (-60 / 20) * np.sin(3 * phase)
-    assert sfdr_db(signal) == pytest.approx(60.0, abs=0.01)
+    assert sfdr_db(signal, 3) == pytest.approx(60.0, abs=0.01)
 
 
 def test_sfdr_picks_largest_spur():
     count = 128
     phase = 2 * math.pi * 5 * np.arange(count) / count
     signal = np.sin(phase) + 10 ** (-70 / 20) * np.sin(2 * phase) + 10 ** (-55 / 20) * np.sin(3 * phase)
-    assert sfdr_db(signal) == pytest.approx(55.0, abs=0.01)
+    assert sfdr_db(signal, 5) == pytest.approx(55.0, abs=0.01)
 
 
 def test_image_of_known_skew():
@@ -79,6 +80,131 @@ def test_image_of_known_skew():
     # Small-skew image: (pi fin skew) relative to the carrier
     expected = 20 * math.log10(math.pi * TONE * skew)
     assert image_dbc(signal, carrier) == pytest.approx(expected, abs=0.1)
+
+
+def channel_record(count=128, spurs=(), rate=1 / (2 * PERIOD)):
+    """A tone sampled by one channel at rate, with spurs given as (frequency, level in dBc)."""
+    times = np.arange(count) / rate
+    signal = 0.3 * np.sin(2 * math.pi * TONE * times)
+    for frequency, level in spurs:
+        signal = signal + 0.3 * 10 ** (level / 20) * np.sin(2 * math.pi * frequency * times + 0.4)
+    return signal
+
+
+def test_tone_bin_of_a_channel_and_of_both():
+    print("spectrum: 390.625 MHz falls in bin 3 of 128 samples at 400 MS/s and in bin 125 of 256 at 800 MS/s")
+    assert tone_bin(TONE, 400e6, 128) == 3
+    assert tone_bin(TONE, 800e6, 256) == 125
+    assert tone_bin(3 * TONE, 400e6, 128) == 9
+    assert tone_bin(TONE, 200e6, 128) == 6
+
+
+def test_tone_bin_refuses_an_incoherent_tone():
+    with pytest.raises(MeasureError, match="not coherent"):
+        tone_bin(TONE, 800e6, 128)
+    with pytest.raises(MeasureError, match="positive"):
+        tone_bin(TONE, 0.0, 128)
+
+
+def test_sfdr_of_a_channel_record_with_its_third_harmonic():
+    print("spectrum: a channel record with its third harmonic at -57 dBc reads 57 dB in bin 3")
+    signal = channel_record(spurs=[(3 * TONE, -57.0)])
+    assert sfdr_db(signal, tone_bin(TONE, 400e6, 128)) == pytest.approx(57.0, abs=0.01)
+
+
+@pytest.mark.parametrize("levels", [(-63.0, -58.0), (-58.0, -63.0)])
+def test_sfdr_takes_the_larger_spur_in_either_order(levels):
+    count = 128
+    phase = 2 * math.pi * 3 * np.arange(count) / count
+    signal = np.sin(phase) + 10 ** (levels[0] / 20) * np.sin(3 * phase) + 10 ** (levels[1] / 20) * np.sin(5 * phase)
+    assert sfdr_db(signal, 3) == pytest.approx(58.0, abs=0.01)
+
+
+def test_sfdr_refuses_a_spur_above_the_tone():
+    print("spectrum: a spur 6 dB above the tone must not pass as the carrier")
+    signal = channel_record(spurs=[(3 * TONE, 6.0)])
+    with pytest.raises(MeasureError, match="largest bin is 9"):
+        sfdr_db(signal, 3)
+
+
+def test_sfdr_refuses_a_wrong_carrier_bin():
+    signal = channel_record()
+    with pytest.raises(MeasureError, match="largest bin is 3"):
+        sfdr_db(signal, 6)
+    with pytest.raises(MeasureError, match="outside"):
+        sfdr_db(signal, 125)
+    with pytest.raises(MeasureError, match="whole number"):
+        sfdr_db(signal, 3.0)
+
+
+def test_sfdr_refuses_a_short_record():
+    with pytest.raises(MeasureError, match="at least 16"):
+        sfdr_db(channel_record(count=8), 3)
+    with pytest.raises(MeasureError, match="outside"):
+        sfdr_db(channel_record(count=16), 9)
+
+
+@pytest.mark.parametrize("record, message", [
+    (np.full(128, np.nan), "not finite"),
+    (np.concatenate([channel_record()[:100], [np.inf], channel_record()[101:]]), "not finite"),
+    (channel_record().reshape(2, 64), "one-dimensional"),
+    ([], "at least 16"),
+    (["0.1"] * 64 + ["x"] * 64, "not numeric"),
+])
+def test_sfdr_refuses_a_garbled_record(record, message):
+    with pytest.raises(MeasureError, match=message):
+        sfdr_db(record, 3)
+
+
+def interleaved_record(gain_error=0.0, image_level=None, count=256):
+    """Both channels at 800 MS/s, channel 1 with a relative gain error and an optional image tone in dBc."""
+    times = np.arange(count) * PERIOD
+    signal = 0.3 * np.sin(2 * math.pi * TONE * times) * np.where(np.arange(count) % 2, 1 + gain_error, 1.0)
+    if image_level is not None:
+        image = 1 / (2 * PERIOD) - TONE
+        signal = signal + 0.3 * 10 ** (image_level / 20) * np.sin(2 * math.pi * image * times + 1.1)
+    return signal
+
+
+def test_image_of_a_known_tone():
+    print("spectrum: an image tone at -50 dBc reads -50 dBc")
+    carrier = tone_bin(TONE, 800e6, 256)
+    assert image_dbc(interleaved_record(image_level=-50.0), carrier) == pytest.approx(-50.0, abs=0.01)
+
+
+def test_image_of_a_known_gain_error():
+    print("spectrum: a 2% gain error of channel 1 gives an image of 0.01 / 1.01 of the carrier")
+    expected = 20 * math.log10(0.01 / 1.01)
+    assert image_dbc(interleaved_record(gain_error=0.02), 125) == pytest.approx(expected, abs=0.01)
+    assert image_dbc(interleaved_record(gain_error=-0.02), 125) == pytest.approx(20 * math.log10(0.01 / 0.99), abs=0.01)
+
+
+def test_image_refuses_a_spur_above_the_tone():
+    with pytest.raises(MeasureError, match="largest bin is 3"):
+        image_dbc(interleaved_record(image_level=3.0), 125)
+
+
+def test_image_refuses_a_wrong_carrier_bin():
+    record = interleaved_record(gain_error=0.02)
+    with pytest.raises(MeasureError, match="largest bin is 125"):
+        image_dbc(record, 3)
+    with pytest.raises(MeasureError, match="outside"):
+        image_dbc(record, 128)
+    with pytest.raises(MeasureError, match="falls on the carrier"):
+        image_dbc(np.sin(2 * math.pi * 64 * np.arange(256) / 256), 64)
+
+
+def test_image_refuses_short_and_garbled_records():
+    with pytest.raises(MeasureError, match="at least 16"):
+        image_dbc(interleaved_record(count=8), 3)
+    with pytest.raises(MeasureError, match="even record"):
+        image_dbc(interleaved_record()[:255], 125)
+    with pytest.raises(MeasureError, match="not finite"):
+        image_dbc(np.where(np.arange(256) == 7, np.nan, interleaved_record()), 125)
+    with pytest.raises(MeasureError, match="one-dimensional"):
+        image_dbc(interleaved_record().reshape(16, 16), 3)
+    with pytest.raises(MeasureError, match="at least 16"):
+        image_dbc([], 3)
 
 
 # Worst-case picking
