@@ -357,15 +357,21 @@ def frame_words(waves, level, settle):
 
 SLOT_OF_BIT = {0: ("0", 0), 1: ("1", 1), 2: ("0", 2), 3: ("1", 3), 4: ("0", 4), 5: ("1", 5), 6: ("r", 0), 7: ("r", 3)}
 
+# The word of a frame loads as clk_frame falls after slot 1 of the next frame and is read as
+# clk_frame rises after slot 4, so a word is read one frame after its own.
+WORD_LATENCY = 1
 
-def decision_misses(waves, records, level, settle, latency_frames=range(0, 6)):
+
+def decision_misses(waves, records, level, settle, latency=WORD_LATENCY):
     """Compare every frame-word bit with the sign of its held value.
 
-    Slot 0 is the master edge on which channel 0 and the reference both sample. The
-    word is read at clk_frame rising edges; the frame it reports is found as the
-    latency, in whole frames, with the fewest disagreements, and that latency is
-    returned with every disagreeing bit.
+    Slot 0 is the master edge on which channel 0 and the reference both sample. A read at a
+    clk_frame rising edge lies in the frame whose slot 1 is the last at or before the master
+    rising edge that precedes it, and its word must carry the decisions of the frame that began
+    latency frames earlier. Returns the latency, the bits checked and every disagreeing bit.
     """
+    if isinstance(latency, bool) or not isinstance(latency, int) or latency < 0:
+        raise MeasureError(f"frame latency {latency!r} is not a whole number of frames")
     reads, words = frame_words(waves, level, settle)
     if words.size == 0:
         raise MeasureError("no frame words after settling")
@@ -373,31 +379,30 @@ def decision_misses(waves, records, level, settle, latency_frames=range(0, 6)):
     coincident = sorted(set(by_edge["0"]) & set(by_edge["r"]))
     if not coincident:
         raise MeasureError("channel 0 and the reference never sample on one edge")
+    slots = sorted(set(edge % 6 for edge in coincident))
+    if len(slots) != 1:
+        raise MeasureError(f"channel 0 and the reference sample together in more than one slot ({slots} mod 6)")
+    first_slot = slots[0]
     edges = crossings(*need(waves, "time", "master"), level, "rise")
-    best = None
-    for latency in latency_frames:
-        checked, misses = 0, []
-        for read, word in zip(reads, words):
-            # Slot 0 of the frame that this word reports
-            last = np.nonzero(edges < read)[0]
-            if last.size == 0:
+    checked, misses = 0, []
+    for read, word in zip(reads, words):
+        last = np.nonzero(edges < read)[0]
+        if last.size == 0:
+            continue
+
+        # Find slot 0 of the frame that this word reports
+        slot1 = int(last[-1]) - (int(last[-1]) - first_slot - 1) % 6
+        slot0 = slot1 - 1 - 6 * latency
+        for bit, (sampler, slot) in SLOT_OF_BIT.items():
+            held = by_edge[sampler].get(slot0 + slot)
+            if held is None:
                 continue
-            candidates = [edge for edge in coincident if edge <= last[-1] - 6 * latency - 5]
-            if not candidates:
-                continue
-            slot0 = candidates[-1]
-            for bit, (sampler, slot) in SLOT_OF_BIT.items():
-                held = by_edge[sampler].get(slot0 + slot)
-                if held is None:
-                    continue
-                checked += 1
-                if word[bit] != int(held > 0):
-                    misses.append((float(read), bit, sampler, slot0 + slot, held))
-        if checked and (best is None or len(misses) < len(best[2])):
-            best = (latency, checked, misses)
-    if best is None:
+            checked += 1
+            if word[bit] != int(held > 0):
+                misses.append((float(read), bit, sampler, slot0 + slot, held))
+    if not checked:
         raise MeasureError("no frame word could be matched to held values")
-    return best
+    return latency, checked, misses
 
 
 def summary_line(name, value):

@@ -138,10 +138,108 @@ def test_decision_word_matches_held_signs():
 
 def test_decision_word_lists_a_flipped_bit():
     data, records = frame_run(flip=(2, 7), latency=0)
-    latency, checked, misses = waves.decision_misses(data, records, 0.6, settle=0.0)
+    latency, checked, misses = waves.decision_misses(data, records, 0.6, settle=0.0, latency=0)
     assert latency == 0
     assert len(misses) == 1
     assert misses[0][1] == 7 and misses[0][2] == "r" and misses[0][3] == 12 + 3
+
+
+def test_decision_word_refuses_an_odd_latency():
+    data, records = frame_run()
+    for latency in (-1, 0.5, True):
+        with pytest.raises(MeasureError, match="frame latency"):
+            waves.decision_misses(data, records, 0.6, settle=0.0, latency=latency)
+
+
+def test_decision_word_needs_one_slot_0():
+    data, records = frame_run()
+    records["r"]["edge"] = records["r"]["edge"] + np.where(np.arange(records["r"]["edge"].size) < 4, 0, 2)
+    with pytest.raises(MeasureError, match="more than one slot"):
+        waves.decision_misses(data, records, 0.6, settle=0.0)
+
+
+def captured_run(slip=0, count=62, delay=0.5e-9, vdd=1.2):
+    """A synthetic run whose frame clock and word follow the decision capture.
+
+    The word of the frame at slot 0 = s loads as clk_frame falls after edge s + 7 and holds
+    until the fall after edge s + 13, and clk_frame rises after edge s + 10. A slip of k
+    frames puts the decisions of the frame at s - 6k into that word.
+    """
+    data = synthetic_run({"0": 150e-12, "1": 150e-12, "r": 150e-12}, count=count)
+    records = {sampler: waves.samples(data, sampler, vdd / 2, settle=0.0) for sampler in waves.SAMPLERS}
+    time = data["time"]
+    edges = waves.crossings(time, data["master"], vdd / 2, "rise")
+    held = {sampler: dict(zip(record["edge"].tolist(), record["held"].tolist())) for sampler, record in records.items()}
+    first = min(set(held["0"]) & set(held["r"]))
+    bits = {bit: np.zeros_like(time) for bit in range(8)}
+    rises = []
+    for start in range(first % 6, edges.size - 13, 6):
+        rises.append(edges[start + 10] + delay)
+        window = (time >= edges[start + 7] + delay) & (time < edges[start + 13] + delay)
+        for bit, (sampler, slot) in waves.SLOT_OF_BIT.items():
+            if held[sampler].get(start - 6 * slip + slot, 0.0) > 0:
+                bits[bit][window] = vdd
+    data["frame"] = square(time, rises, 3 * PERIOD, vdd)
+    for bit in range(8):
+        data[f"word{bit}"] = bits[bit]
+    return data, records, held, edges, rises
+
+
+def expected_misses(held, edges, rises, slip):
+    """Bits whose word value differs from the sign of the held value of their own frame."""
+    misses = []
+    for read in rises:
+        start = int(np.nonzero(edges < read)[0][-1]) - 10
+        for bit, (sampler, slot) in waves.SLOT_OF_BIT.items():
+            own = held[sampler].get(start + slot)
+            if own is None:
+                continue
+            carried = held[sampler].get(start - 6 * slip + slot, 0.0)
+            if (carried > 0) != (own > 0):
+                misses.append((bit, start + slot))
+    return misses
+
+
+def test_decision_word_at_the_capture_latency():
+    print("waves: a word read as clk_frame rises after slot 4 reports the frame before, with no miss")
+    data, records, held, edges, rises = captured_run()
+    assert waves.WORD_LATENCY == 1
+    latency, checked, misses = waves.decision_misses(data, records, 0.6, settle=0.0)
+    assert latency == 1
+    assert checked >= 8 * (len(rises) - 1)
+    assert misses == []
+
+
+@pytest.mark.parametrize("slip", [1, -1])
+def test_decision_word_a_frame_off_gives_misses(slip):
+    print(f"waves: a word {slip:+d} frame off the capture's latency lists its disagreeing bits")
+    data, records, held, edges, rises = captured_run(slip=slip)
+    expected = expected_misses(held, edges, rises, slip)
+    assert len(expected) >= 8
+    latency, checked, misses = waves.decision_misses(data, records, 0.6, settle=0.0)
+    assert latency == 1
+    assert sorted((bit, edge) for _, bit, _, edge, _ in misses) == sorted(expected)
+
+
+def post_lines(tmp_path, data, capsys):
+    write_wave(tmp_path / "wave.txt", data)
+    assert post.main(["top", "--dir", str(tmp_path), "--settle", "6e-9"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in lines if " = " in line}
+
+
+def test_post_top_reports_a_slipped_word(tmp_path, capsys):
+    print("waves: post top on a synthetic run counts a word one frame late as capture errors")
+    data, *_ = captured_run()
+    figures = post_lines(tmp_path, data, capsys)
+    assert figures["capture_checked"] >= 40
+    assert figures["capture_misses"] == 0
+    assert figures["capture_errors"] == 0
+
+    data, records, held, edges, rises = captured_run(slip=1)
+    figures = post_lines(tmp_path, data, capsys)
+    assert figures["capture_misses"] >= 8
+    assert figures["capture_errors"] >= 8
 
 
 def test_decision_word_needs_frame_clock():
