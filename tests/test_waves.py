@@ -14,9 +14,9 @@ PERIOD = 1.25e-9
 STEP = 1e-12
 
 
-def synthetic_run(delays, count=40, vdd=1.2):
+def synthetic_run(delays, count=40, vdd=1.2, step=STEP):
     """Front-end waveforms: ideal samplers that close at master edge plus their delay."""
-    time = np.arange(0, (count + 2) * PERIOD, STEP)
+    time = np.arange(0, (count + 2) * PERIOD, step)
     master = square(time, np.arange(count + 2) * PERIOD, PERIOD / 2, vdd)
     source = lambda t: 0.3 * np.sin(2 * math.pi * TONE * t)
     data = {"time": time, "master": master}
@@ -93,6 +93,39 @@ def test_read_waves_round_trip_and_errors(tmp_path):
 def test_post_fails_on_missing_run(tmp_path, capsys):
     assert post.main(["top", "--dir", str(tmp_path)]) == 1
     assert "not found" in capsys.readouterr().err
+
+
+def sfdr_run(tmp_path, spur=None, skip=None):
+    """wave.txt of channel 0 over 128 samples of the tone, with an optional spur (frequency, volts) on its held
+    values and one hold left out."""
+    data = synthetic_run({"0": 150e-12, "1": 150e-12, "r": 150e-12}, count=266, step=5e-12)
+    time = data["time"]
+    if spur is not None:
+        data["hold0"] = data["hold0"] + spur[1] * np.sin(2 * math.pi * spur[0] * time)
+    if skip is not None:
+        track = data["track0"]
+        data["track0"] = np.where(np.abs(time - skip) < 0.5e-9, 0.0, track)
+    write_wave(tmp_path / "wave.txt", {name: data[name] for name in ("time", "master", "track0", "hold0")})
+    return ["sfdr", "--dir", str(tmp_path), "--count", "128"]
+
+
+def test_post_sfdr_finds_the_carrier_in_bin_3(tmp_path, capsys):
+    print("waves: post sfdr on an ideal channel finds its carrier in bin 3")
+    assert post.main(sfdr_run(tmp_path)) == 0
+    output = capsys.readouterr().out
+    assert "carrier expected in bin 3 of 128 samples" in output
+    assert float(output.split("sfdr_db = ")[1].split()[0]) > 150
+
+
+def test_post_sfdr_refuses_a_spur_above_the_tone(tmp_path, capsys):
+    assert post.main(sfdr_run(tmp_path, spur=(2 * 9.375e6, 0.6))) == 1
+    assert "largest bin is 6" in capsys.readouterr().err
+
+
+def test_post_sfdr_refuses_a_missing_hold(tmp_path, capsys):
+    print("waves: post sfdr refuses a channel record with one hold left out")
+    assert post.main(sfdr_run(tmp_path, skip=40 * PERIOD - 0.2e-9)) == 1
+    assert "every second master edge" in capsys.readouterr().err
 
 
 # Frame word against held values
