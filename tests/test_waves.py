@@ -269,7 +269,7 @@ def test_post_top_reports_a_slipped_word(tmp_path, capsys):
     assert figures["capture_misses"] == 0
     assert figures["capture_errors"] == 0
 
-    data, records, held, edges, rises = captured_run(slip=1)
+    data, *_ = captured_run(slip=1)
     figures = post_lines(tmp_path, data, capsys)
     assert figures["capture_misses"] >= 8
     assert figures["capture_errors"] >= 8
