@@ -322,3 +322,24 @@ These runs had the driver before its spine input, whose clkb inverter of 2u and 
 | tt, sample 4 | -0.42 ps | +0.43 ps | -0.00 ps | +1.07 ps |
 | slow, no mismatch | -2.49 ps | -0.08 ps | -1.10 ps | -0.14 ps |
 | fast, no mismatch | -1.17 ps | -0.00 ps | -1.17 ps | -0.00 ps |
+
+## Bench cost
+
+The whole `signoff run` of both configurations took 542 CPU minutes and 88 minutes on 8 cores in the run that drew the clock path. The table below profiles one run of each bench at tt on the design of that run (commit bce8563), each deck with `rusage all` added and run alone by `signoff sim` under `/usr/bin/time`. The eleven runs started together and shared eight cores with up to four other simulations, so the CPU seconds run higher than on a quiet machine (an earlier delay sweep took 13.2 CPU minutes there, this one 20). The sweep and record lengths are those of the benches, and each device count is the flattened run's MOS transistors.
+
+| Bench | Runs in CI | CPU s a run, tt | Time points | Rejected | Newton iterations | MOS devices | Equations |
+|---|---|---|---|---|---|---|---|
+| top | 3 | 2573 | 24,128 | 7,242 | 90,721 | 2,523 | 8,383 |
+| sfdr | 3 | 1909 | 74,309 | 21,909 | 273,603 | 616 | 2,107 |
+| delay_line (tt, 0 C) | 6 | 1200 | 14,313 | 1 | 58,544 | 1,679 | 5,458 |
+| clockpath delay_line | 6 | same deck and netlist | | | | | |
+| reset_align | 3 | 1415 (48 cases) | 1,021 a case | 182 a case | 4,375 a case | 531 | 1,875 |
+| clock_skew (a sample) | 60 | 205 | 1,940 | 503 | 7,743 | 2,134 | 7,022 |
+| power | 1 | 511 | 3,482 | 831 | 15,074 | 2,523 | 8,383 |
+| oxide | 3 | 286 | 2,213 | 6 | 8,479 | 2,523 | 8,383 |
+| offset_trim | 3 | 207 (trim search) | 57,592 | 939 | 173,725 | 93 | 353 |
+| clockpath hold_skew | 3 | 134 | 1,162 | 1 | 4,461 | 2,126 | 6,988 |
+| capture | 3 | 74 | 3,683 | 554 | 15,100 | 415 | 1,479 |
+| comparator_noise | 2 | 4 | 615 | 0 | 1,628 | 96 | 363 |
+
+Device evaluation takes 87 to 93% of every run's analysis time, and the matrix factor and solve under 5%, so a run costs about its Newton iterations times its MOS devices, some 10 us a device and iteration under that load. Reading the netlist and expanding the kit's subcircuits takes 2 to 24 s a run, most in the runs with mismatch. The extracted clock path holds 1,369 MOS against 769 in its schematic, because Magic extracts every finger of a device and every code switch of a delay-line unit apart, so it is more than half of the devices of every bench that places it. Gear integration at reltol=1e-4 rejects 25 to 30% of the time points of the sampled benches (top, sfdr, clock_skew, power), and each rejected point costs its iterations. The delay sweep steps on a fixed 15 ps grid and needs 4.1 iterations a point.
