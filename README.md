@@ -115,9 +115,9 @@ Run the whole-circuit bench at the typical corner:
 
     make netlists layout && signoff sim signoff/himtrim.toml top --corner tt
 
-Run one block's bench at a crossed corner, outside CI (the corners are named in signoff/crossed.toml):
+Run one block's bench at a crossed corner, outside CI (the corners are named in benches/crossed.toml):
 
-    signoff sim signoff/crossed.toml sfdr --corner ss_low_cold_bcs
+    signoff sim benches/crossed.toml sfdr --corner ss_low_cold_bcs
 
 Run the tests (measurement code, then every bench at every corner through signoff, for signoff/himtrim.toml and for the drawn clock path's signoff/clockpath.toml):
 
@@ -132,7 +132,7 @@ Run the tests (measurement code, then every bench at every corner through signof
 | xschem/ | leaf cells: tah, comparator, delay_line, retime_flop, switch_driver, spine_buffer, tspc_div2, tspc_div3, clock_inverter, adc_load, clock_buffer, and the logic leaves tspc_flop, logic_inverter, logic_nand, logic_mux |
 | spice/ | levels above the leaves: clock_path, decision_capture, phase_gen, sampler_core, front_end |
 | layout/ | the clock path drawn in one Magic Tcl script, its make rules and its picture |
-| benches/ | ngspice decks and their shared harness files |
+| benches/ | ngspice decks, their shared harness files and the crossed-corner configuration (crossed.toml), which CI does not run |
 | himtrim/ | fit, spectrum, sweep, skew and oxide figures from bench data |
-| signoff/ | the configurations of the whole circuit (himtrim.toml) and of the drawn clock path (clockpath.toml), the locked limits, the crossed-corner configuration and the pending list |
+| signoff/ | the configurations of the whole circuit (himtrim.toml) and of the drawn clock path (clockpath.toml), the locked limits and the pending list |
 | doc/ | design review and design notes |

@@ -184,6 +184,10 @@ The rising edge n + 1.25 ns would leave 0.35 ns at slow and the rising edge n + 
 
 **The dividers and their clock buffer draw 223 uW at tt against the 0.2 mW budget.** The capture bench reads 223 uW on vdd and 157 uW on the logic supply at tt, 174 and 124 uW at slow, and 290 and 216 uW at fast. Five master-slave flops with their local complement clocks switch every period. This is not fixed.
 
+**The capture check accepted a word one frame late.** It compared the frame word with every latency from 0 to 5 frames and kept the one with the fewest misses, so a word that slipped by a frame read as clean. The word of a frame loads as clk_frame falls after slot 1 of the next frame, and the post reads it as clk_frame rises after slot 4, so the post now holds every word against the frame before the one it is read in. In the top bench at tt the reads lie 485 to 489 ps after slot 4 edges and no bit of 102 misses. Held against the frame it is read in, or against two and three frames back, the same words give 22, 16 and 25 misses (top bench at tt, record re-posted).
+
+**The sfdr figure took the largest bin as the carrier.** A spur above the tone would have passed as the carrier. The post now computes the tone's bin from the tone and the channel's 400 MS/s (bin 3 of 128 samples) and refuses a record whose largest bin lies elsewhere, or whose channel skips a sampling edge. The image figure checks its carrier the same way. The sfdr record at tt reads 77.597 dB as before (sfdr bench at tt, record re-posted).
+
 ## Delay line for the direct sampling path
 
 **The four-inverter line was far too slow to match.** Its loaded node of 1u/2u devices took about 350 ps, so a 1 to 2.6% spread a stage gave several ps of skew. The cell is now two inversions. Six separate 1u/0.3u NMOS pull the loaded node n1 down on the sampling edge, and six separate 2u PMOS restore it to out. The scratch cell bench (tests/cases/delay_line_cell.sp, 20 fF and two 2u/1u inverters on out, an 8u/4u source) gives 78.9 ps at tt and mid-code, 46.1 ps of it in the loaded stage and 32.7 ps in the restoring stage.
@@ -218,7 +222,7 @@ The rising edge n + 1.25 ns would leave 0.35 ns at slow and the rising edge n + 
 
 ## Crossed corners
 
-Each block's shortest bench ran once outside CI at the crossings of the process, supply, temperature and passive ranges, through signoff/crossed.toml with `signoff sim`. The delay line ran at each crossing's own temperature only. The comparator and capture runs used the cells of this revision's comparator and phase generator, the delay line and sfdr runs its final clock path and track-and-hold.
+Each block's shortest bench ran once outside CI at the crossings of the process, supply, temperature and passive ranges, through benches/crossed.toml with `signoff sim`. The delay line ran at each crossing's own temperature only. The comparator and capture runs used the cells of this revision's comparator and phase generator, the delay line and sfdr runs its final clock path and track-and-hold.
 
 | Bench, figure | ss, 1.08 V, 0 C, bcs | ff, 1.08 V, 105 C | ff, 1.32 V, 105 C, wcs | ss, 1.32 V, 0 C |
 |---|---|---|---|---|
@@ -229,7 +233,9 @@ Each block's shortest bench ran once outside CI at the crossings of the process,
 
 **The trim range falls to 8.9 mV at ss, 1.32 V, 0 C.** The three locked corners give 13.1 mV or more. The trim units sit low in the integration nodes' swing, and how the higher supply at a slow process moves that part of the swing has not been looked at. This is not fixed and stands in signoff/pending as crossed_trim_span.
 
-**SFDR fell to 35.6 dB at ss, 1.08 V, 0 C with bcs passives.** The gain dropped to 0.910 and the error followed the signal up to 7.3 mV. That run used the strobe that lasted until the next rising edge, whose late comparator reset also brought the slow corner down to 36.9 dB. With the strobe ending on the spine edge and the held common mode lifted (see the direct sampling path), the same crossing gives 61.8 dB (sfdr bench with signoff/crossed.toml), so the late reset was the cause.
+**SFDR fell to 35.6 dB at ss, 1.08 V, 0 C with bcs passives.** The gain dropped to 0.910 and the error followed the signal up to 7.3 mV. That run used the strobe that lasted until the next rising edge, whose late comparator reset also brought the slow corner down to 36.9 dB. With the strobe ending on the spine edge and the held common mode lifted (see the direct sampling path), the same crossing gives 61.8 dB (sfdr bench with benches/crossed.toml), so the late reset was the cause.
+
+The configuration is kept in benches/, because CI runs every configuration in signoff/ whole. Rerun with the post that checks the carrier bin, the crossing at ss, 1.08 V, 0 C with bcs passives reads 61.774 dB (sfdr bench with benches/crossed.toml).
 
 ## Clock path layout
 
