@@ -7,10 +7,10 @@ LAYOUT_GDS := $(LAYOUT_CELLS:%=build/layout/%.gds)
 
 .PHONY: layout
 
-layout: build/layout/stamp build/layout/clock_path.png
+layout: build/layout/stamp build/layout/clock_path_merged.spice build/layout/clock_path.png
 
 # Draw the layout before sign-off, which reads its GDS
-signoff: build/layout/stamp
+signoff: build/layout/stamp build/layout/clock_path_merged.spice
 
 # Draw every cell in one Magic run
 # Magic exits 0 after a Tcl error, so the run is judged by the files it leaves.
@@ -23,6 +23,15 @@ build/layout/stamp: layout/clock_path.tcl spice/clock_path.spice
 	@touch $@
 
 $(LAYOUT_GDS) build/layout/clock_path.spice: build/layout/stamp
+
+# Merge the extracted copies of each schematic device
+# Magic extracts a device with m = N as N devices, and the sign-off simulates the netlist
+# with each such group merged back into one device with its m.
+PATH_LEAVES := delay_line retime_flop switch_driver spine_buffer
+build/layout/clock_path_merged.spice: build/layout/stamp layout/merge_copies.py layout/extract.toml $(PATH_LEAVES:%=build/xschem/%.spice)
+	signoff extract layout/extract.toml clock_path
+	python3 layout/merge_copies.py build/extracted/clock_path.spice $@ --top clock_path \
+	  build/layout/clock_path.spice $(PATH_LEAVES:%=build/xschem/%.spice)
 
 build/layout/clock_path.png: build/layout/stamp layout/render.py
 	klayout -zz -rd gds=build/layout/clock_path.gds -rd png=$@ -r layout/render.py
