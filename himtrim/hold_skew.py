@@ -9,18 +9,18 @@ from pathlib import Path
 import numpy as np
 
 CHANNELS = ("0", "1")
-COLUMNS = ("master", "gate0", "gate1", "gater")
-GATE_LEVEL = 0.9
+COLUMNS = ("master", "track0", "track1", "trackr")
+RECORD = "tracks.txt"
 
 
 class HoldSkewError(Exception):
-    """Raised when the gate record cannot give a skew."""
+    """Raised when the track record cannot give a skew."""
 
 
 # Record input
 
-def read_gates(path):
-    """Read the wrdata table of the master clock and the three switch gates."""
+def read_tracks(path):
+    """Read the wrdata table of the master clock and the three track pins."""
     path = Path(path)
     if not path.is_file():
         raise HoldSkewError(f"{path}: file not found")
@@ -62,27 +62,33 @@ def rises(time, value, level):
     return falls(time, -value, -level)
 
 
+def master_level(record):
+    """Half way through the master clock's swing."""
+    master = record["master"]
+    return float((np.max(master) + np.min(master)) / 2)
+
+
 def master_period(record):
     """Median period of the master clock's rising edges."""
-    time, master = record["time"], record["master"]
-    level = (np.max(master) + np.min(master)) / 2
-    edges = rises(time, master, level)
+    edges = rises(record["time"], record["master"], master_level(record))
     if edges.size < 3:
         raise HoldSkewError(f"only {edges.size} master rising edges in the record")
     return float(np.median(np.diff(edges)))
 
 
-def coincident_skews(record, channel, level=GATE_LEVEL, settle=0.0):
-    """Channel minus reference gate fall at each edge after settle where both fall within a quarter period."""
+def coincident_skews(record, channel, level=None, settle=0.0):
+    """Channel minus reference track fall at each edge after settle where both fall within a quarter period."""
     period = master_period(record)
+    if level is None:
+        level = master_level(record)
     time = record["time"]
-    own = falls(time, record["gate" + channel], level)
+    own = falls(time, record["track" + channel], level)
     own = own[own >= settle]
-    reference = falls(time, record["gater"], level)
+    reference = falls(time, record["trackr"], level)
     if own.size == 0:
-        raise HoldSkewError(f"channel {channel}: its gate never falls through {level} V")
+        raise HoldSkewError(f"channel {channel}: its track pin never falls through {level:.3f} V")
     if reference.size == 0:
-        raise HoldSkewError(f"reference: its gate never falls through {level} V")
+        raise HoldSkewError(f"reference: its track pin never falls through {level:.3f} V")
     skews = []
     for instant in own:
         nearest = reference[np.argmin(np.abs(reference - instant))]
@@ -93,7 +99,7 @@ def coincident_skews(record, channel, level=GATE_LEVEL, settle=0.0):
     return np.array(skews)
 
 
-def hold_skew_figures(record, level=GATE_LEVEL, settle=0.0):
+def hold_skew_figures(record, level=None, settle=0.0):
     """Mean skew of each channel against the reference in ps, and the larger magnitude."""
     figures = {}
     for channel in CHANNELS:
@@ -110,12 +116,13 @@ def hold_skew_figures(record, level=GATE_LEVEL, settle=0.0):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m himtrim.hold_skew", description=__doc__)
     parser.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR, then .)")
-    parser.add_argument("--level", type=float, default=GATE_LEVEL, help="gate level of the switch turn-off in V")
+    parser.add_argument("--level", type=float, default=None,
+                        help="track level of the hold edge in V (default: half the master clock's swing)")
     parser.add_argument("--settle", type=float, default=0.0, help="time in s before which hold edges are left out")
     arguments = parser.parse_args(argv)
     folder = Path(arguments.dir or os.environ.get("SIGNOFF_DIR") or ".")
     try:
-        record = read_gates(folder / "gates.txt")
+        record = read_tracks(folder / RECORD)
         figures = hold_skew_figures(record, arguments.level, arguments.settle)
     except HoldSkewError as error:
         print(f"error: {error}", file=sys.stderr)

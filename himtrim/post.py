@@ -30,10 +30,14 @@ def run_folder(arguments):
 
 # Code sweeps
 
-def post_delay_line(arguments):
+def post_clock_path_delay(arguments):
     table = read_table(run_folder(arguments) / "delay.csv", ["channel", "code", "delay_ps"])
     for name, value in delay_line_figures(table).items():
         emit(name, value)
+
+
+def post_delay_line(arguments):
+    post_clock_path_delay(arguments)
     strobes = read_table(run_folder(arguments) / "strobe.csv", ["channel", "code", "interval_ps"])
     emit("strobe_interval_ps", strobe_interval_figure(strobes))
 
@@ -139,6 +143,7 @@ def post_clock_skew(arguments):
 
 
 BENCHES = {
+    "clock_path_delay": post_clock_path_delay,
     "delay_line": post_delay_line,
     "offset_trim": post_offset_trim,
     "top": post_top,

@@ -5,6 +5,7 @@ import math
 import numpy as np
 import pytest
 
+from himtrim import post
 from himtrim.measure import (
     MeasureError,
     delay_line_figures,
@@ -135,6 +136,36 @@ def test_delay_figures_refuse_missing_code():
     keep = table["code"] != 17
     with pytest.raises(MeasureError):
         delay_line_figures({name: values[keep] for name, values in table.items()})
+
+
+def write_delay_csv(path, table):
+    lines = ["channel,code,delay_ps"]
+    lines += [f"{int(c)},{int(k)},{d:.6f}" for c, k, d in zip(table["channel"], table["code"], table["delay_ps"])]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_clock_path_delay_post_prints_steps(tmp_path, capsys):
+    print("clock path delay post reads delay.csv alone")
+    write_delay_csv(tmp_path / "delay.csv", delay_table(np.full(63, 0.3), np.full(63, 0.55)))
+    assert post.main(["clock_path_delay", "--dir", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "step_max_ps = 0.55" in out
+    assert "span_below_ps = 9.6" in out
+    assert "strobe_interval_ps" not in out
+
+
+def test_clock_path_delay_post_refuses_a_bad_table(tmp_path, capsys):
+    print("clock path delay post fails on a missing, garbled or falling table")
+    assert post.main(["clock_path_delay", "--dir", str(tmp_path)]) == 1
+    assert "not found" in capsys.readouterr().err
+    write_delay_csv(tmp_path / "delay.csv", delay_table(np.full(63, 0.4), np.full(63, 0.4)))
+    text = (tmp_path / "delay.csv").read_text().replace("0,5,", "0,5x,", 1)
+    (tmp_path / "delay.csv").write_text(text)
+    assert post.main(["clock_path_delay", "--dir", str(tmp_path)]) == 1
+    assert "not a number" in capsys.readouterr().err
+    write_delay_csv(tmp_path / "delay.csv", delay_table(np.full(63, -0.4), np.full(63, 0.4)))
+    assert post.main(["clock_path_delay", "--dir", str(tmp_path)]) == 1
+    assert "falls with code" in capsys.readouterr().err
 
 
 def test_trim_figures_follow_either_direction():
