@@ -5,7 +5,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_CELLS := delay_line switch_driver retime_flop spine_buffer clock_path
 LAYOUT_GDS := $(LAYOUT_CELLS:%=build/layout/%.gds)
 
-.PHONY: layout
+.PHONY: layout picture
 
 layout: build/layout/stamp build/layout/clock_path.png
 
@@ -26,3 +26,9 @@ $(LAYOUT_GDS) build/layout/clock_path.spice: build/layout/stamp
 
 build/layout/clock_path.png: build/layout/stamp layout/render.py
 	klayout -zz -rd gds=build/layout/clock_path.gds -rd png=$@ -r layout/render.py
+
+# Generate doc/clock_path.png, the committed picture of the drawn clock path
+# It is remade only on request, so a build leaves the committed file alone. The labels are
+# left out, because at this size they cover the cells.
+picture: build/layout/stamp layout/render.py
+	klayout -zz -rd gds=build/layout/clock_path.gds -rd png=doc/clock_path.png -rd width=800 -rd height=500 -rd labels=0 -r layout/render.py
