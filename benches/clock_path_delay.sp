@@ -102,9 +102,6 @@ let half = vsup / 2
 let stop = first + (3 + 2 * (warm + 63)) * period + 2n
 tran $&grid $&stop
 
-* Report the CPU time for the CI budget
-rusage time
-
 let delay0 = vector(64)
 let delay1 = vector(64)
 echo "channel,code,delay_ps" > delay.csv
@@ -158,5 +155,8 @@ echo "span_below_ps = $&span_below_ps"
 echo "span_above_ps = $&span_above_ps"
 echo "step_max_ps = $&step_max_ps"
 echo "step_min_ps = $&step_min_ps"
+
+* Report the CPU time for the CI budget
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

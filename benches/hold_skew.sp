@@ -68,7 +68,6 @@ xstrobed2 strobed2 vdd 0 strobe_load
 
 .control
 tran $&grid $&stop_time 0 $&grid uic
-rusage time
 
 * Write the master clock and the three track pins
 set wr_singlescale
@@ -76,5 +75,8 @@ set wr_vecnames
 option numdgt=8
 let master = v(clk)
 wrdata tracks.txt master track0 track1 trackr
+
+* Report the CPU time for the CI budget
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end
