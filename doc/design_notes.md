@@ -286,7 +286,36 @@ Extracted wiring on the nets of interest, as totals of every extracted capacitor
 
 These runs had the driver before its spine input, whose clkb inverter of 2u and 1.5u loaded the delayed clock. With the present driver the bench gives 16.14 ps below and 14.76 ps above mid-code, a largest step of 0.566 ps and a strobe interval of 353.7 ps at slow, 105 C, and 9.06 ps, 6.76 ps, 0.360 ps and 144.0 ps at fast, 0 C (signoff sim on dev_layout_v3). The step row holds everywhere, but the span above mid-code misses 8 ps at fast, 0 C by 1.24 ps. The wiring on n1 costs span and step alike. At slow, 105 C the first layout, with 31 fF on n1, gave 14.35 ps, 13.38 ps and 0.511 ps, so each fF there costs about 1% of the span. The layout can still give back the 10.5 fF of n1 wiring to the supplies, which would recover about 10%, not the 16% that the span above mid-code needs at fast, 0 C. The span there moved from 7.88 ps to 6.76 ps with the driver alone, while the span below grew from 7.27 ps to 9.06 ps, so the driver's change bears on the split between the two. This is not fixed.
 
-**An unmirrored channel 1 moves the hold-edge skew by 0.02 to 0.05 ps.** The hold_skew bench gives 0.022 ps at tt, 0.088 ps at slow and 0.010 ps at fast on the drawn clock path, and 0.051, 0.136 and 0.031 ps with channel 1 drawn unmirrored (signoff sim on scratch configurations of the two layouts). The fault moves channel 0's skew more than channel 1's, through the reference path's new neighbour. Every path is the same cell with the same internal wiring, and channel 1's spine tap lies 22.65 um from the feed when mirrored and 23.0 um when not, against 23.0 um for channel 0, so the mirror changes little but which neighbour faces which side. The planted fault therefore does not fail the row. This is not fixed.
+**An unmirrored channel 1 moves the hold-edge skew by 0.02 to 0.05 ps.** The hold_skew bench gave 0.022 ps at tt, 0.088 ps at slow and 0.010 ps at fast on the drawn clock path, and 0.051, 0.136 and 0.031 ps with channel 1 drawn unmirrored (signoff sim on scratch configurations of the two layouts). Every path is the same cell, and channel 1's spine tap lies 22.65 um from the feed when mirrored and 23.0 um when not, against 23.0 um for channel 0, so the unmirrored channel removed an asymmetry rather than adding one and no row could catch it. The planted fault is now a track wire that breaks the mirror (see the clock path's own benches below).
+
+## Clock path on its own
+
+**The clock path's benches loaded it with cells that have no layout.** The hold_skew and delay_line benches of signoff/clockpath.toml placed five track-and-holds, comparators and sub-ADC clock buffers on the drawn block, so signoff judged their rows on the schematic only. Both benches now place the clock path and nothing else that has a layout. The master clock and the phases come through a two-inverter buffer of kit devices, and benches/clock_loads.spice holds the loads. Each track pin drives `tah_clock_load`, which has the tah's devices gated by clk at their own sizes (the four clkb inverters, the bootstrap control and the lift switches) and the gates that clkb and ctl drive. Each strobe pin drives `strobe_load`, which has the comparator's devices on clk and the two stages of the sub-ADC clock buffer. Every path carries the same loads, the dummies included. The hold skew is read where the track pin falls through half the master clock's swing, and the delay deck is benches/clock_path_delay.sp, with the grid, tolerances and code sequence of benches/delay_line.sp.
+
+On the same extracted netlist the two benches agree as below (signoff sim on signoff/clockpath.toml before and after the change, both on Magic's unmerged extraction). At fast, 0 C the new deck's hold edges are 0.26 to 0.35 ps later, and every step agrees within 0.007 ps except the step from code 9 to 10 of each channel. There the step jumps by 0.03 to 0.05 ps from one code to the next in both benches, and the later edge moves that jump by one code, so that step differs by 0.034 ps (channel 0) and 0.038 ps (channel 1). The row's figure moves by 0.001 ps.
+
+| Figure | Old bench | New bench | Difference |
+|---|---|---|---|
+| hold_skew, tt, channel 0 | -0.0124 ps | -0.0017 ps | +0.011 ps |
+| hold_skew, tt, channel 1 | -0.0223 ps | -0.0106 ps | +0.012 ps |
+| delay_line, fast, 0 C, span below | 9.062 ps | 9.074 ps | +0.012 ps |
+| delay_line, fast, 0 C, span above | 6.764 ps | 6.765 ps | +0.001 ps |
+| delay_line, fast, 0 C, largest step | 0.360 ps | 0.361 ps | +0.001 ps |
+| delay_line, fast, 0 C, smallest step | 0.204 ps | 0.203 ps | -0.001 ps |
+| CPU time, hold_skew, tt | 112.6 s | 87.6 s | -22% |
+| CPU time, delay_line, fast, 0 C | 1154 s | 1041 s | -10% |
+
+The new hold_skew bench gives 0.011 ps at tt, 0.017 ps at slow and 0.008 ps at fast, and the new delay deck 16.15 ps below and 14.77 ps above mid-code with a largest step of 0.566 ps at slow, 105 C, as the old bench did.
+
+**The planted layout fault is a track wire that breaks the mirror.** Channel 1's track leaves its path at the block edge, drops to metal 1 and runs 49 um out and 48 um back, and the track1 pin sits at the end (tests/cases/faults/track_detour.patch). The patched layout passes DRC and LVS. The fault moves the hold skew as below (signoff sim on a scratch configuration of the patched layout).
+
+| Corner | Drawn | With the detour | Moved by |
+|---|---|---|---|
+| tt | 0.011 ps | 1.789 ps | 1.80 ps |
+| slow | 0.017 ps | 2.679 ps | 2.70 ps |
+| fast | 0.008 ps | 1.521 ps | 1.53 ps |
+
+**A 100 um detour adds far less than 6 ps.** The track net carries 6.11 fF of wiring on every path. The same detour on metal 3, the track wire's own layer, adds 4.37 fF and moved channel 1 by 1.05 ps at tt and 0.91 ps at fast, inside the 1.0 ps row there. On metal 1 it adds 7.35 fF. The track pin's fall moves by about 0.24 ps per fF at tt, 0.21 ps at fast and 0.37 ps at slow, so the 6 ps that was expected would need about 25 fF.
 
 ## Short delay and reset benches
 
