@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, against the specification only. Each finding below is a case that breaks the plan as first written, the fix that was folded into it, and the bench or run that now covers it. A run marked pending has not been built yet and stands in signoff/pending. R13 to R18 come from a second review, held after the first cut had been measured.
+The plan was reviewed before any circuit existed, against the specification only. Each finding below is a case that breaks the plan as first written, the fix that was folded into it, and the bench or run that now covers it. A run marked pending has not been built yet and stands in signoff/pending. R13 to R18 come from a second review, held after the first cut had been measured, and R19 to R33 from a third, held after the clock path had been drawn and extracted. The last table lists faults found while building, which no review had named.
 
 .. list-table::
    :header-rows: 1
@@ -103,11 +103,99 @@ The plan was reviewed before any circuit existed, against the specification only
      - A plate-lift pair from the input at track start, and a row on the worst oxide voltage of any device.
      - oxide bench, row oxide_stress at tt, slow and fast: MBZ now sees 1.23 V at tt and 1.34 V at fast, but flop nodes and inverter overshoot reach 1.39 V at tt and 1.49 V at fast, pending.
    * - R19
+     - The extracted delay line gives 6.76 ps above mid-code at ff, 0 C against 8 ps, and its steps bow from 0.36 to 0.20 ps, because the extraction puts a shared code node's whole junction on one unit and n1 couples 11.6 fF to a code node.
+     - Blocks delay_span_above
+     - Find the bow on the extracted line cell, removing its parasitics one at a time, then fix the layout or the unit.
+     - Pending: delay_line bench on the extracted path at fast, 0 C; delay_span_above stands in signoff/pending.
+   * - R20
+     - The front end draws 4.27 mW at tt against 3.5 mW, because every line and driver toggles at 800 MHz and the six long-channel line inputs load the spine.
+     - Blocks power
+     - Gate each path at its spine tap from an enable retimed on the spine, so a line and its driver toggle only in their own periods.
+     - Pending: power bench with a per-block table; power stands in signoff/pending.
+   * - R21
+     - Every true-single-phase flop lets a node float behind a clocked device, which swings 0.2 V beyond the rails and puts 1.49 V across an oxide at fast.
+     - Degrades reliability
+     - Static master-slave flops with no floating node in the retime flops and decision capture.
+     - Pending: oxide bench, row oxide_stress at every corner; it stands in signoff/pending.
+   * - R22
+     - Class spread is measured only without mismatch, while each partner's own random instant moves the channel through the partner coupling, about 0.5 ps of class spread at tt.
+     - Degrades residual_skew
+     - Measure the coupling on a short bench and give the model one instant per sampler and class.
+     - Pending: the coupling bench and the model are not built.
+   * - R23
+     - The bootstrap switch's turn-off draws about 30 fC of signal-dependent charge from the shared input within 3 ps of the gate crossing.
+     - Degrades sfdr and function margins
+     - Isolate the top plate from the gate before the pull-down conducts, where sfdr at slow needs margin.
+     - sfdr bench at slow and top bench at every corner; the isolation is not built.
+   * - R24
+     - The drawn clock path's configuration loads the block with undrawn cells, so signoff judges its rows on the schematic only.
+     - Blocks the drawn block's sign-off
+     - Its benches place only the clock path, with kit-device clock buffers and kit-device loads on every track and strobe pin.
+     - clockpath configuration: delay_line and hold_skew benches on the drawn block alone (benches/clock_path_delay.sp, benches/hold_skew.sp).
+   * - R25
+     - The planted unmirrored-channel patch removes an asymmetry rather than adding one, so no row can catch it.
+     - Blocks the layout fault
+     - Plant a track wire that breaks the mirror.
+     - Fault tests/cases/faults/track_detour.patch, caught by hold_skew at every corner in CI.
+   * - R26
+     - The dummies' strobes drive 20 fF ideal capacitors, while every active strobe drives a comparator's clock pin and a sub-ADC clock buffer.
+     - Minor, and against the kit-devices rule
+     - Load every strobe with the same devices.
+     - spice/sampler_core.spice: every strobe drives a comparator clock pin (comparator_load on the dummies) and a sub-ADC clock buffer; class_spread in the top bench and hold_skew in the clockpath configuration.
+   * - R27
+     - CI takes 542 CPU minutes, the miss is in no pending row, and signoff/crossed.toml sits among the configurations that CI must run but never runs.
+     - Blocks landing on a 2-core machine
+     - Profile every bench, shorten them by design, list the CPU figure in signoff/pending until it is met, and move crossed.toml out of signoff/.
+     - Profile in the design notes, the README's CPU table from the CI run, ci_cpu_minutes in signoff/pending while over 200; benches/crossed.toml.
+   * - R28
+     - The capture check picks the frame latency with the fewest misses, so a one-frame slip passes capture_errors, and the sfdr figure takes the largest bin as the carrier.
+     - Degrades the function checks
+     - Pin the design's latency, check the carrier bin, and test too-short and garbled records.
+     - tests/test_waves.py and tests/test_measure.py.
+   * - R29
+     - An enable from a flop on the spine's rising edge drops while the gate's output is still switching, so the flop's clock-to-q enters the instant, and the present strobe flop would capture no enable.
+     - Blocks capture_errors and the function rows
+     - The enable changes 150 to 450 ps after the spine's rising edge, and the strobe is a latch set by the delayed clock and cleared on the spine's next rise.
+     - Pending: the gated clock path is not built.
+   * - R30
+     - A small gate ahead of the line drives its 75 fF input at a fan-out of 10 to 19 and adds 1.0 to 1.8 ps rms channel to reference.
+     - Blocks skew_before_calibration
+     - The gate is the line's own input stage, a NOR whose spine-driven device alone carries the sampling edge.
+     - Pending: the gated clock path is not built.
+   * - R31
+     - The 3.2 mW target counted the line savings but not the line inputs that still switch behind the gates, so the whole reaches 3.4 to 3.55 mW.
+     - Degrades power to no margin
+     - Budget the clock path at 1.6 mW and design for 3.3 mW.
+     - Pending: power bench with its per-block table.
+   * - R32
+     - The partner coupling is a slope term of the shared 50 ohm source, 0.13 to 0.25 ps per ps, so a 0.1 ps per ps limit cannot be met.
+     - Would have set an unreachable row
+     - Measure the coupling, with no limit, and carry it into the model's per-class instants.
+     - Pending: the coupling bench and the model are not built.
+   * - R33
+     - At measured rates the benches need 470 to 520 CPU minutes, so shortening records cannot meet the plan's shares, and a spine-tap detour adds only 0.8 ps.
+     - Blocks the 200 CPU-minute aim
+     - Cut the cost of a time point, set the budget from a measured profile, and make the layout fault a track-wire detour.
+     - Profile and the cuts in the design notes (Bench cost), the README's CPU table from the CI run, and the track-wire fault in CI.
+
+Found while building
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
      - The switch's charge leaves the held common mode 68 to 87 mV below the input's 0.6 V, where the comparator's input pair at ss, 0 C decides 50 mV in 1.0 ns and 8 mV not within its strobe.
      - Blocks capture_errors and function_corners at slow
      - Each track-and-hold lifts its hold nodes after the switch opens through 30 fF a side from an inverter on its own delayed clock, which moves only the common mode.
      - top bench at every corner: no capture error, 1.39 mV of worst fit error at slow; single-channel harness probes in the design notes.
-   * - R20
+   * - B2
      - A strobe that ends at the delayed clock's next rising edge leaves the comparator only 290 ps to reset before the read at slow, and its reset moves the held value by up to 3.3 mV.
      - Blocks sfdr at slow
      - The strobe ends on the spine's rising edge through one inverter in each switch driver, 453 ps before the read at slow.
