@@ -20,7 +20,7 @@ xheld0 en0 clk0 held0 vdd vss retime_flop
 xdriver0 clk0 en0 armed0 held0 track0 strobe0 clkb0 spine vdd vss switch_driver
 xtah0 inp inn track0 hold0p hold0n vdd vss tah
 xcmp0 hold0p hold0n strobe0 hi lo lo lo lo lo lo dec0 dec0b vdd vss comparator
-xclk0 strobe0 clk0 vdd vss clock_buffer
+xclk0 strobe0 subclk0 vdd vss clock_buffer
 
 * Companion sampler on the same phase
 xlinec spine clkc hi lo lo lo lo lo vdd vss delay_line
