@@ -378,3 +378,9 @@ The whole `signoff run` of both configurations took 542 CPU minutes and 88 minut
 | comparator_noise | 2 | 4 | 615 | 0 | 1,628 | 96 | 363 |
 
 Device evaluation takes 87 to 93% of every run's analysis time, and the matrix factor and solve under 5%, so a run costs about its Newton iterations times its MOS devices, some 10 us a device and iteration under that load. Reading the netlist and expanding the kit's subcircuits takes 2 to 24 s a run, most in the runs with mismatch. The extracted clock path holds 1,369 MOS against 769 in its schematic, because Magic extracts every finger of a device and every code switch of a delay-line unit apart, so it is more than half of the devices of every bench that places it. Gear integration at reltol=1e-4 rejects 25 to 30% of the time points of the sampled benches (top, sfdr, clock_skew, power), and each rejected point costs its iterations. The delay sweep steps on a fixed 15 ps grid and needs 4.1 iterations a point.
+
+**Every dummy comparator was a whole comparator held in reset.** It only loads its hold node and its strobe, so each dummy now carries comparator_load, the comparator's input pair with its drain and tail at the supply as they sit in reset, and the comparator's clock-pin devices with every other terminal at the rail it rests at. Every strobe, the reference's and the dummies' included, also drives a sub-ADC clock buffer, so every switch driver sees the same load; the dummy strobes drove 20 fF ideal capacitors before. The active comparators moved from the sampler core to the front end, so that the clock_skew harness, whose held values are all read before any strobe rises, places the same replica for them as well. Without mismatch the skew bench at tt gives -0.0372 to -0.0164 ps against -0.0372 to -0.0135 ps before, with 1,746 MOS instead of 2,134 and 151 CPU s instead of 197 (signoff sim runs on a scratch configuration without samples, both on Magic's unmerged extraction).
+
+**The replica moved the strobe in the delay sweep.** With comparator_load on the channel strobes of the delay_line bench, every span and step at tt, 0 C agreed with the real comparators to 0.001 ps and the run took 15% less CPU, but the strobe interval read 214.98 ps against 213.19 ps, because the replica's clock-pin devices keep their drains at the rails while an evaluating comparator's drains fall and take charge off the strobe. The strobe interval is a margin row, so the delay sweep keeps the real comparators.
+
+**Magic extracts every copy of a device apart.** The schematic gives each delay line's code switches as one device with m = 2 to 32 and the clock path has 769 devices, but the extraction holds 1,369, one for each copy. layout/merge_copies.py groups the extracted devices by their nets and size, and where the schematic has one device with m = N on the same nets it writes one device with that m, with the copies' junction areas and perimeters summed and shared out, so the circuit is the same without mismatch. Separate schematic instances on the same nets, such as the delay line's 63 units, stay separate. The merged netlist has 799 devices, matches the schematic in signoff's LVS (769 devices and 30 ports) and keeps every extracted capacitor, and both configurations simulate it through their extracted key. With mismatch, the copies of one device now share one draw, as they do in the schematic, instead of drawing one each. Against Magic's netlist without mismatch, the skew bench at tt gives -0.0368 to -0.0142 ps against -0.0372 to -0.0164 ps in 84 CPU s instead of 151, and the hold_skew bench at tt -0.00166 and -0.01059 ps against -0.0017 and -0.0106 ps in 54 CPU s instead of 88. KLU found no operating point of the merged netlist at tt, 0 C in the delay sweep, so both delay decks keep the default solver, which found it by dynamic gmin stepping.
