@@ -159,7 +159,8 @@ echo "span_above_ps = $&span_above_ps"
 echo "step_max_ps = $&step_max_ps"
 echo "step_min_ps = $&step_min_ps"
 
-* Report the CPU time for the CI budget
+* Report the time points, iterations and CPU time for the CI budget
+rusage tranpoints traniter
 shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

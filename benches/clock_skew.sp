@@ -14,7 +14,6 @@ Himtrim channel-to-reference skew at mid-code
 .control
 * Start from the harness state with uic, because the dynamic logic has no operating point
 tran 5p $&stop_time 0 50p uic
-rusage trantime tranpoints traniter
 linearize
 set wr_singlescale
 set wr_vecnames
@@ -38,7 +37,8 @@ let gate1 = v(xdut.xcore.xtah1.gate_p)
 let gater = v(xdut.xcore.xtahr.gate_p)
 wrdata wave.txt master source hold0 hold1 holdr track0 track1 trackr spine clk0 clk1 clkr gate0 gate1 gater
 
-* Report the CPU time for the CI budget
+* Report the time points, iterations and CPU time for the CI budget
+rusage tranpoints traniter
 shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

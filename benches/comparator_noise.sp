@@ -73,7 +73,8 @@ let window_ps = $window_s * 1e12
 echo "window_ps = $&window_ps"
 echo "input_noise_uv = $&input_noise"
 
-* Report the CPU time for the CI budget
+* Report the time points, iterations and CPU time for the CI budget
+rusage tranpoints traniter
 shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

@@ -76,7 +76,8 @@ option numdgt=8
 let master = v(clk)
 wrdata tracks.txt master track0 track1 trackr
 
-* Report the CPU time for the CI budget
+* Report the time points, iterations and CPU time for the CI budget
+rusage tranpoints traniter
 shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

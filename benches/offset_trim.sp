@@ -189,7 +189,8 @@ echo "span_below_mv = $&span_below"
 echo "span_above_mv = $&span_above"
 echo "step_max_mv = $&step_max"
 
-* Report the CPU time for the CI budget
+* Report the time points, iterations and CPU time for the CI budget
+rusage tranpoints traniter
 shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

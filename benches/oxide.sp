@@ -12,7 +12,8 @@ tran 5p 20n 12.4n 10p uic
 listing expand > listing.txt
 write oxide.raw
 
-* Report the CPU time for the CI budget
+* Report the time points, iterations and CPU time for the CI budget
+rusage tranpoints traniter
 shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

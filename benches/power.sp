@@ -16,7 +16,8 @@ let logic_mw = -logic_current * vsup * 1e3
 echo "supply_mw = $&supply_mw"
 echo "logic_mw = $&logic_mw"
 
-* Report the CPU time for the CI budget
+* Report the time points, iterations and CPU time for the CI budget
+rusage tranpoints traniter
 shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

@@ -51,6 +51,7 @@ if record_set = 1
   wrdata wave.txt master hold0 hold1 holdr track0 track1 trackr frame word0 word1 word2 word3 word4 word5 word6 word7
 end
 
-* Report the CPU time for the CI budget
+* Report the time points, iterations and CPU time for the CI budget
+rusage tranpoints traniter
 shell sh $ROOT/benches/cpu_time.sh
 .endc
