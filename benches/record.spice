@@ -2,9 +2,9 @@
 * record_set 0: samplers without capture, 1: whole front end, 2: channel 0 alone
 
 * Tighten the tolerance for held values
-* reltol=1e-3 leaves up to 2.5 mV of numerical error on a held value, 1e-4 about 0.1 mV.
-* The trapezoidal rule takes about 30% fewer iterations than gear here, and its held values
-* lie closer to a run at reltol=1e-5.
+* reltol=1e-3 leaves up to 2.5 mV of numerical error on a held value. At 1e-4 the trapezoidal
+* rule moves every sampler's instant alike against a run at 1e-5, which the fits take out, and
+* each held value by at most 0.18 mV besides, with fewer iterations than gear.
 .options method=trap reltol=1e-4 klu
 
 .control
