@@ -1,12 +1,13 @@
 Reset alignment of the phase generator
 
 .include spice/phase_gen.spice
-.include benches/free_dividers.spice
 
 .param per=1.25n
 .param release_time=0.54n
 .param div2_q={vdd} div2_qb=0
 .param div3_p0=0 div3_p1={vdd} div3_p2={vdd}
+.param free2_q=0 free2_qb=0
+.param free3_p0=0 free3_p1=0 free3_p2=0
 .param dividers_alone=0
 .csparam vsup={vdd}
 .csparam per={per}
@@ -24,14 +25,13 @@ xclka clk_src clk_mid vb 0 drive_small
 xclkb clk_mid clk vb 0 drive_large
 .ic v(clk_mid)={vdd} v(clk)=0
 
-* Free-running dividers' first clock drivers as a load on clk_mid, which keep the master
-* clock's edges as they were when those dividers shared it
+* Clock of the free-running dividers, also kept as a load on clk_mid in the alignment cases
 xclkc clk_mid clk_free_mid vb 0 drive_small
 xclkd clk_free_mid clk_free vb 0 drive_large
 .ic v(clk_free_mid)=0 v(clk_free)={vdd}
 
-* The phase generator runs alone in the alignment cases, and the free-running dividers
-* alone in one run of their own, because neither reaches the other's figures.
+* The phase generator runs alone in the alignment cases and the free-running dividers
+* alone in the start-up runs, because neither reaches the other's figures.
 .if (dividers_alone == 0)
 
 * Reset, released at one of eight phases of the period that starts at edge 0
@@ -79,40 +79,19 @@ cframe clk_frame 0 5f
 
 .else
 
-* Free-running dividers from all 32 flop states, reset low, each pair on its own clock drivers
-cclk clk 0 5f
-xfree0 clk_src q_free_0 qb_free_0 p0_free_0 p1_free_0 p2_free_0 vb vd free_dividers state=0
-xfree1 clk_src q_free_1 qb_free_1 p0_free_1 p1_free_1 p2_free_1 vb vd free_dividers state=1
-xfree2 clk_src q_free_2 qb_free_2 p0_free_2 p1_free_2 p2_free_2 vb vd free_dividers state=2
-xfree3 clk_src q_free_3 qb_free_3 p0_free_3 p1_free_3 p2_free_3 vb vd free_dividers state=3
-xfree4 clk_src q_free_4 qb_free_4 p0_free_4 p1_free_4 p2_free_4 vb vd free_dividers state=4
-xfree5 clk_src q_free_5 qb_free_5 p0_free_5 p1_free_5 p2_free_5 vb vd free_dividers state=5
-xfree6 clk_src q_free_6 qb_free_6 p0_free_6 p1_free_6 p2_free_6 vb vd free_dividers state=6
-xfree7 clk_src q_free_7 qb_free_7 p0_free_7 p1_free_7 p2_free_7 vb vd free_dividers state=7
-xfree8 clk_src q_free_8 qb_free_8 p0_free_8 p1_free_8 p2_free_8 vb vd free_dividers state=8
-xfree9 clk_src q_free_9 qb_free_9 p0_free_9 p1_free_9 p2_free_9 vb vd free_dividers state=9
-xfree10 clk_src q_free_10 qb_free_10 p0_free_10 p1_free_10 p2_free_10 vb vd free_dividers state=10
-xfree11 clk_src q_free_11 qb_free_11 p0_free_11 p1_free_11 p2_free_11 vb vd free_dividers state=11
-xfree12 clk_src q_free_12 qb_free_12 p0_free_12 p1_free_12 p2_free_12 vb vd free_dividers state=12
-xfree13 clk_src q_free_13 qb_free_13 p0_free_13 p1_free_13 p2_free_13 vb vd free_dividers state=13
-xfree14 clk_src q_free_14 qb_free_14 p0_free_14 p1_free_14 p2_free_14 vb vd free_dividers state=14
-xfree15 clk_src q_free_15 qb_free_15 p0_free_15 p1_free_15 p2_free_15 vb vd free_dividers state=15
-xfree16 clk_src q_free_16 qb_free_16 p0_free_16 p1_free_16 p2_free_16 vb vd free_dividers state=16
-xfree17 clk_src q_free_17 qb_free_17 p0_free_17 p1_free_17 p2_free_17 vb vd free_dividers state=17
-xfree18 clk_src q_free_18 qb_free_18 p0_free_18 p1_free_18 p2_free_18 vb vd free_dividers state=18
-xfree19 clk_src q_free_19 qb_free_19 p0_free_19 p1_free_19 p2_free_19 vb vd free_dividers state=19
-xfree20 clk_src q_free_20 qb_free_20 p0_free_20 p1_free_20 p2_free_20 vb vd free_dividers state=20
-xfree21 clk_src q_free_21 qb_free_21 p0_free_21 p1_free_21 p2_free_21 vb vd free_dividers state=21
-xfree22 clk_src q_free_22 qb_free_22 p0_free_22 p1_free_22 p2_free_22 vb vd free_dividers state=22
-xfree23 clk_src q_free_23 qb_free_23 p0_free_23 p1_free_23 p2_free_23 vb vd free_dividers state=23
-xfree24 clk_src q_free_24 qb_free_24 p0_free_24 p1_free_24 p2_free_24 vb vd free_dividers state=24
-xfree25 clk_src q_free_25 qb_free_25 p0_free_25 p1_free_25 p2_free_25 vb vd free_dividers state=25
-xfree26 clk_src q_free_26 qb_free_26 p0_free_26 p1_free_26 p2_free_26 vb vd free_dividers state=26
-xfree27 clk_src q_free_27 qb_free_27 p0_free_27 p1_free_27 p2_free_27 vb vd free_dividers state=27
-xfree28 clk_src q_free_28 qb_free_28 p0_free_28 p1_free_28 p2_free_28 vb vd free_dividers state=28
-xfree29 clk_src q_free_29 qb_free_29 p0_free_29 p1_free_29 p2_free_29 vb vd free_dividers state=29
-xfree30 clk_src q_free_30 qb_free_30 p0_free_30 p1_free_30 p2_free_30 vb vd free_dividers state=30
-xfree31 clk_src q_free_31 qb_free_31 p0_free_31 p1_free_31 p2_free_31 vb vd free_dividers state=31
+* Free-running dividers from any flop state, reset low, on their own inverted clock
+xfree2 clk_free 0 q_free qb_free vd 0 tspc_div2
+xfree3 clk_free 0 p0_free p1_free p2_free vd 0 tspc_div3
+cfree2q q_free 0 18f
+cfree2qb qb_free 0 18f
+cfree3p0 p0_free 0 18f
+cfree3p1 p1_free 0 18f
+cfree3p2 p2_free 0 18f
+.ic v(xfree2.a_m)={free2_q} v(xfree2.a_s)={vdd-free2_q}
+.ic v(xfree2.b_m)={free2_qb} v(xfree2.b_s)={vdd-free2_qb}
+.ic v(xfree3.f0_m)={free3_p0} v(xfree3.f0_s)={vdd-free3_p0}
+.ic v(xfree3.f1_m)={free3_p1} v(xfree3.f1_s)={vdd-free3_p1}
+.ic v(xfree3.f2_m)={free3_p2} v(xfree3.f2_s)={vdd-free3_p2}
 
 .endif
 
@@ -313,43 +292,48 @@ while case lt 48
   let case = case + 1
 end
 
-* Run the free-running dividers from every flop state at once
+* Run the free-running dividers from each flop state
 alterparam dividers_alone=1
-reset
-save clk
-let state = 0
-while state lt 32
-  save q_free_$&state qb_free_$&state p0_free_$&state p1_free_$&state p2_free_$&state
-  let state = state + 1
-end
-tran 5p 13.4n 0 100p uic
-linearize
-let tclk0 = 0
-meas tran tclk0 when v(clk)=$&half rise=1 td=0.2n
-if tclk0 lt 0.4e-9
-  echo "error: no master edge in the divider run"
-  quit 1
-end
-
-* Check that each pair settles into its cycles
 echo "state,div2_q,div2_qb,div3_p0,div3_p1,div3_p2,free_errors" > divider_startup.csv
 let startup_failures = 0
 let state = 0
 while state lt 32
+  let value = vsup*(state % 2)
+  alterparam free2_q=$&value
+  let value = vsup*(floor(state/2) % 2)
+  alterparam free2_qb=$&value
+  let value = vsup*(floor(state/4) % 2)
+  alterparam free3_p0=$&value
+  let value = vsup*(floor(state/8) % 2)
+  alterparam free3_p1=$&value
+  let value = vsup*(floor(state/16) % 2)
+  alterparam free3_p2=$&value
+  reset
+  save clk q_free qb_free p0_free p1_free p2_free
+  tran 5p 13.4n 0 100p uic
+  linearize
+  let tclk0 = 0
+  meas tran tclk0 when v(clk)=$&half rise=1 td=0.2n
+  if tclk0 lt 0.4e-9
+    echo "error: no master edge in the divider run from state $&state"
+    quit 1
+  end
+
+  * Check that the pair settles into its cycles
   let free_errors = 0
   let edge = 4
   while edge le 9
     let idx = floor((tclk0 + edge*per + phase_offset)/step + 0.5)
     let idx_next = idx + floor(per/step + 0.5)
-    let q_now = v(q_free_$&state)[idx] gt half
-    let q_next = v(q_free_$&state)[idx_next] gt half
-    let qb_now = v(qb_free_$&state)[idx] gt half
-    let a0 = v(p0_free_$&state)[idx] gt half
-    let a1 = v(p1_free_$&state)[idx] gt half
-    let a2 = v(p2_free_$&state)[idx] gt half
-    let b0 = v(p0_free_$&state)[idx_next] gt half
-    let b1 = v(p1_free_$&state)[idx_next] gt half
-    let b2 = v(p2_free_$&state)[idx_next] gt half
+    let q_now = v(q_free)[idx] gt half
+    let q_next = v(q_free)[idx_next] gt half
+    let qb_now = v(qb_free)[idx] gt half
+    let a0 = v(p0_free)[idx] gt half
+    let a1 = v(p1_free)[idx] gt half
+    let a2 = v(p2_free)[idx] gt half
+    let b0 = v(p0_free)[idx_next] gt half
+    let b1 = v(p1_free)[idx_next] gt half
+    let b2 = v(p2_free)[idx_next] gt half
     let free_errors = free_errors + (q_now eq qb_now) + (q_now eq q_next)
     let free_errors = free_errors + ((a0 + a1 + a2) ne 1) + (b1 ne a0) + (b2 ne a1) + (b0 ne a2)
     let edge = edge + 1
@@ -361,6 +345,7 @@ while state lt 32
   let bit3 = floor(state/8) % 2
   let bit4 = floor(state/16) % 2
   echo "$&state,$&bit0,$&bit1,$&bit2,$&bit3,$&bit4,$&free_errors" >> divider_startup.csv
+  destroy all
   let state = state + 1
 end
 
