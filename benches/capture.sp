@@ -284,6 +284,10 @@ echo "phase_margin_ps = $&margin_ps"
 echo "frame_delay_ps = $&frame_delay_ps"
 echo "power_uw = $&power_uw"
 echo "logic_power_uw = $&logic_power_uw"
+
+* Report the time points, iterations and CPU time for the CI budget
+rusage tranpoints traniter
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 
 .end

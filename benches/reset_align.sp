@@ -353,6 +353,10 @@ echo "alignment_failures = $&failures"
 echo "alignment_cases = 48"
 echo "startup_failures = $&startup_failures"
 echo "startup_cases = 32"
+
+* Report the time points, iterations and CPU time for the CI budget
+rusage tranpoints traniter
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 
 .end
