@@ -329,7 +329,7 @@ The new hold_skew bench gives 0.011 ps at tt, 0.017 ps at slow and 0.008 ps at f
 
 **Parallel copies did not shorten reset_align.** Eight runs, one for each release phase, of six phase generators (one for each divider start state) and four free-running divider pairs, took 114 CPU seconds a run at tt, about 15 minutes a corner and no less than the 48 cases in sequence (scratch run at tt, stopped after the first run). The cost follows devices times time points, and each case's phase generator keeps all of its 411 devices because the first frame word is checked. The free-running dividers ride along in every case and make the run about a fifth longer. The bench is unchanged and still takes 12 to 15 CPU minutes a corner. This is not fixed.
 
-**reset_align ran the free-running dividers in every case.** A profile of the bench at tt (one core, `rusage all` after every transient) gave 48 transients of 17.2 ns, each after a deck reload, on 531 MOS (phase generator 409, free-running dividers 112, bench drivers 10), with 48,929 time points (17% rejected) and 208,698 Newton iterations. Device evaluation took 84% of the time and the 48 reloads 8%, and no step ever reached the 100 ps maximum. The bench now simulates the alignment cases on the phase generator alone, with the free-running dividers' clock drivers kept on the master clock as its load. The 32 divider start states run once each, one pair a state on its own clock drivers in a 13.4 ns run, where the old bench ran 48 cases over those 32 states. The release phase is moved between runs by `alter` on its PWL source, so six reloads replace 48. Each case ends once its last read is in, and it integrates with the trapezoidal rule at the same reltol=1e-3, which takes 20% fewer iterations than gear and rejects 10% of the points instead of 17%, and moves the phase edges by about 7 ps, with no read within 200 ps of an edge. Every case's first slot 0, phase errors, word errors and result agree with the old bench at tt and slow, both rows read 0 failures at tt, slow and fast, and with two faults planted in scratch copies (the channel decisions swapped, the divide-by-three's self-correction removed) both benches report the same failure in every case and the same error count in every divider state. The bench took 789 CPU s at tt and 774 s at slow against 1425 s and 1344 s for the old one, run side by side on the shared machine. Tighter variants (trtol 15, reltol 3e-3, chgtol, vntol and abstol, bypass, smooth decision edges) saved 3 to 30% by moving the edges 6 to 30 ps, or nothing, and were left out.
+**reset_align ran the free-running dividers in every case.** A profile of the bench at tt (one core, `rusage all` after every transient) gave 48 transients of 17.2 ns, each after a deck reload, on 531 MOS (phase generator 409, free-running dividers 112, bench drivers 10), with 48,929 time points (17% rejected) and 208,698 Newton iterations. Device evaluation took 84% of the time and the 48 reloads 8%, and no step ever reached the 100 ps maximum. The bench now simulates the alignment cases on the phase generator alone, with the free-running dividers' clock drivers kept on the master clock as its load. The 32 divider start states run once each, one pair a state on its own clock drivers in a 13.4 ns run, where the old bench ran 48 cases over those 32 states. The release phase is moved between runs by `alter` on its PWL source, so six reloads replace 48. Each case ends once its last read is in, and it integrates with the trapezoidal rule at the same reltol=1e-3, which takes 20% fewer iterations than gear and rejects 10% of the points instead of 17%, and moves the phase edges by about 7 ps, with no read within 200 ps of an edge. Every case's first slot 0, phase errors, word errors and result agree with the old bench at tt and slow, both rows read 0 failures at tt, slow and fast, and with two faults planted in scratch copies (the channel decisions swapped, the divide-by-three's self-correction removed) both benches report the same failure in every case and the same error count in every divider state. The bench took 789 CPU s at tt and 774 s at slow against 1425 s and 1344 s for the old one, run side by side on the shared machine. Looser variants (trtol 15, reltol 3e-3, chgtol, vntol and abstol) saved 3 to 30% by moving the edges 6 to 30 ps, and bypass and smooth decision edges saved nothing or changed the stimulus, so all were left out.
 
 ## Short skew bench
 
