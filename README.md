@@ -123,16 +123,16 @@ Run the tests (measurement code, then every bench at every corner through signof
 
     make test
 
-`make` netlists every xschem cell into build/xschem/, and `make layout` draws the clock path into build/layout/ with layout/clock_path.tcl in Magic and renders build/layout/clock_path.png. The benches are plain ngspice decks in benches/, and the figures of the sampled benches are computed by the `himtrim` Python package from the waveforms that each deck writes into its run folder.
+`make` netlists every xschem cell into build/xschem/, and `make layout` draws the clock path into build/layout/ with layout/clock_path.tcl in Magic, writes the extracted netlist that both configurations simulate (Magic's extraction through signoff, with the copies of each schematic device merged back into one device by layout/merge_copies.py), and renders build/layout/clock_path.png. `make picture` regenerates doc/clock_path.png, the committed picture of the layout. The benches are plain ngspice decks in benches/, and the figures of the sampled benches are computed by the `himtrim` Python package from the waveforms that each deck writes into its run folder.
 
 ## Layout of the sources
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf cells: tah, comparator, delay_line, retime_flop, switch_driver, spine_buffer, tspc_div2, tspc_div3, clock_inverter, adc_load, clock_buffer, and the logic leaves tspc_flop, logic_inverter, logic_nand, logic_mux |
+| xschem/ | leaf cells: tah, comparator, comparator_load (the dummies' comparator replica), delay_line, retime_flop, switch_driver, spine_buffer, tspc_div2, tspc_div3, clock_inverter, adc_load, clock_buffer, and the logic leaves tspc_flop, logic_inverter, logic_nand, logic_mux |
 | spice/ | levels above the leaves: clock_path, decision_capture, phase_gen, sampler_core, front_end |
-| layout/ | the clock path drawn in one Magic Tcl script, its make rules and its picture |
+| layout/ | the clock path drawn in one Magic Tcl script, its make rules, its extraction and merge, and its picture renderer |
 | benches/ | ngspice decks, their shared harness files and the crossed-corner configuration (crossed.toml), which CI does not run |
 | himtrim/ | fit, spectrum, sweep, skew and oxide figures from bench data |
 | signoff/ | the configurations of the whole circuit (himtrim.toml) and of the drawn clock path (clockpath.toml), the locked limits and the pending list |
-| doc/ | design review and design notes |
+| doc/ | design review, design notes and the clock path's picture |
