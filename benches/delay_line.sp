@@ -14,10 +14,7 @@ Himtrim delay line against code, both channels
 * Step on a fixed grid with the trapezoidal rule, the truncation-error control off (trtol=1000).
 * Error-controlled steps moved each code's hold edge by up to 0.5 ps against its neighbours, while a
 * fixed grid, restarted at every source edge, gives every code the same steps.
-.options method=trap reltol=1e-4 trtol=1000
-
-* Keep the default sparse solver, because KLU found no operating point of the extracted clock
-* path at tt, 0 C once its copies were merged.
+.options method=trap reltol=1e-4 trtol=1000 klu
 
 * Add a shunt at every node, because the tah's bootstrap nodes float at the operating point and
 * it fails at 0 C without one.
