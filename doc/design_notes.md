@@ -385,7 +385,7 @@ Device evaluation takes 87 to 93% of every run's analysis time, and the matrix f
 
 **The replica moved the strobe in the delay sweep.** With comparator_load on the channel strobes of the delay_line bench, every span and step at tt, 0 C agreed with the real comparators to 0.001 ps and the run took 15% less CPU, but the strobe interval read 214.98 ps against 213.19 ps, because the replica's clock-pin devices keep their drains at the rails while an evaluating comparator's drains fall and take charge off the strobe. The strobe interval is a margin row, so the delay sweep keeps the real comparators.
 
-**Magic extracts every copy of a device apart.** The schematic gives each delay line's code switches as one device with m = 2 to 32 and the clock path has 769 devices, but the extraction holds 1,369, one for each copy. layout/merge_copies.py groups the extracted devices by their nets and size, and where the schematic has one device with m = N on the same nets it writes one device with that m, with the copies' junction areas and perimeters summed and shared out, so the circuit is the same without mismatch. Separate schematic instances on the same nets, such as the delay line's 63 units, stay separate. The merged netlist has 799 devices, matches the schematic in signoff's LVS (769 devices and 30 ports) and keeps every extracted capacitor, and the clock path's own configuration simulates it through its extracted key. With mismatch, the copies of one device share one draw, as they do in the schematic, instead of drawing one each as the drawn devices do. Against Magic's netlist without mismatch, the skew bench at tt gives -0.0368 to -0.0142 ps against -0.0372 to -0.0164 ps in 84 CPU s instead of 151, and the hold_skew bench at tt -0.00166 and -0.01059 ps against -0.0017 and -0.0106 ps in 54 CPU s instead of 88. KLU found no operating point of the merged netlist at tt, 0 C in the delay sweep, so both delay decks keep the default solver, which found it by dynamic gmin stepping. The delay_line bench at tt, 0 C then gives the same spans, steps and strobe interval as on Magic's netlist with KLU, to every printed digit (10.802, 9.794, 0.402 and 0.285 ps, 213.19 ps), in 818 CPU s against 1200 s in the profile above.
+**Magic extracts every copy of a device apart.** The schematic gives each delay line's code switches as one device with m = 2 to 32 and the clock path has 769 devices, but the extraction holds 1,369, one for each copy. layout/merge_copies.py groups the extracted devices by their nets and size, and where the schematic has one device with m = N on the same nets it writes one device with that m, with the copies' junction areas and perimeters summed and shared out, so the circuit is the same without mismatch. Separate schematic instances on the same nets, such as the delay line's 63 units, stay separate. The merged netlist has 799 devices, matches the schematic in signoff's LVS (769 devices and 30 ports) and keeps every extracted capacitor, and the clock path's own configuration simulates it through its extracted key. With mismatch, the copies of one device share one draw, as they do in the schematic, instead of drawing one each as the drawn devices do. Against Magic's netlist without mismatch, the skew bench at tt gives -0.0368 to -0.0142 ps against -0.0372 to -0.0164 ps in 84 CPU s instead of 151, and the hold_skew bench at tt -0.00166 and -0.01059 ps against -0.0017 and -0.0106 ps in 54 CPU s instead of 88. KLU found no operating point of the merged netlist at tt, 0 C in the delay sweep, and the default solver found it by dynamic gmin stepping, so the clock path's own delay deck keeps the default solver. On the merged netlist the delay_line bench at tt, 0 C gives the same spans, steps and strobe interval as on Magic's netlist with KLU, to every printed digit (10.802, 9.794, 0.402 and 0.285 ps, 213.19 ps), in 818 CPU s against 1200 s in the profile above.
 
 **The merged netlist overstated the skew spread.** With the whole himtrim configuration on the merged netlist, the ci run of commit cb35401 read channel-to-reference skews from -5.42 to 6.11 ps at slow, one value over the 6 ps row, with sigmas of 2.04 and 3.05 ps at slow, 1.61 and 1.97 ps at tt and 1.38 and 1.40 ps at fast, against 2.21 and 1.72, 1.71 and 1.20, and 1.44 and 0.96 ps in the run that drew the clock path. A code switch bank drawn as 32 devices then draws one mismatch for all of them, where the layout has 32 independent devices, so the spread grows beyond the drawn circuit's. The himtrim configuration therefore simulates Magic's netlist again, every device with its own draw, and only the clock path's own configuration, which has no mismatch row, keeps the merged netlist. The delay sweep of the himtrim configuration goes back to KLU, with which it found its operating point on Magic's netlist.
 
