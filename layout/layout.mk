@@ -25,8 +25,8 @@ build/layout/stamp: layout/clock_path.tcl spice/clock_path.spice
 $(LAYOUT_GDS) build/layout/clock_path.spice: build/layout/stamp
 
 # Merge the extracted copies of each schematic device
-# Magic extracts a device with m = N as N devices, and the sign-off simulates the netlist
-# with each such group merged back into one device with its m.
+# Magic extracts a device with m = N as N devices. The clock path's own configuration, which
+# has no mismatch row, simulates the netlist with each such group merged back into one device.
 PATH_LEAVES := delay_line retime_flop switch_driver spine_buffer
 build/layout/clock_path_merged.spice: build/layout/stamp layout/merge_copies.py layout/extract.toml $(PATH_LEAVES:%=build/xschem/%.spice)
 	signoff extract layout/extract.toml clock_path

@@ -123,7 +123,7 @@ Run the tests (measurement code, then every bench at every corner through signof
 
     make test
 
-`make` netlists every xschem cell into build/xschem/, and `make layout` draws the clock path into build/layout/ with layout/clock_path.tcl in Magic, writes the extracted netlist that both configurations simulate (Magic's extraction through signoff, with the copies of each schematic device merged back into one device by layout/merge_copies.py), and renders build/layout/clock_path.png. `make picture` regenerates doc/clock_path.png, the committed picture of the layout. The benches are plain ngspice decks in benches/, and the figures of the sampled benches are computed by the `himtrim` Python package from the waveforms that each deck writes into its run folder.
+`make` netlists every xschem cell into build/xschem/, and `make layout` draws the clock path into build/layout/ with layout/clock_path.tcl in Magic, writes the extracted netlist that the clock path's own configuration simulates (Magic's extraction through signoff, with the copies of each schematic device merged back into one device by layout/merge_copies.py; the whole-circuit configuration simulates Magic's extraction as it is), and renders build/layout/clock_path.png. `make picture` regenerates doc/clock_path.png, the committed picture of the layout. The benches are plain ngspice decks in benches/, and the figures of the sampled benches are computed by the `himtrim` Python package from the waveforms that each deck writes into its run folder.
 
 ## Layout of the sources
 
