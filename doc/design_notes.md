@@ -394,3 +394,17 @@ Device evaluation takes 87 to 93% of every run's analysis time, and the matrix f
 **The sub-ADC clock buffer in the single-channel harness shorted the delayed clock.** The buffer added to channel 0's strobe first drove a net named clk0, which inside the harness is the channel's delayed clock, so at slow the path sampled only every fourth edge and the post found 64 of the 128 samples it needs. The buffer now drives its own net.
 
 **Trap at reltol=1e-4 moves every instant alike.** Over the first 30 ns of the top bench at tt, the held values at 1e-4 differ from a run at 1e-5 (both trap) by up to 0.54 mV. A shift of every sampler's instant by the same 0.61 ps, with offsets of 0.05 mV or less, accounts for all but 0.18 mV of it (0.08 mV rms), and the fits of the top bench take such a shift out as delay, while the skews between samplers do not see it. The raw difference is therefore above the 0.3 mV aim for a held value, and the part that reaches a figure is below it. The slow corner was not run this way.
+
+**The budget is not met.** The shares below split the 200 CPU-minute aim over the benches by what their rows need. The ci run of commit cb35401 gives each bench's ngspice CPU minutes, with every bench that places the clock path on the merged netlist. In the present configuration the whole-circuit benches that place the clock path (clock_skew, delay_line, top, power, oxide) simulate Magic's netlist again, which costs 1.5 to 1.7 times as much in clock_skew (151 against 84 CPU s a sample at tt without mismatch, and 160 s a sample in the skew run below against 97 s in the ci run), 1.5 times in the delay sweep (1200 against 818 s at tt, 0 C) and about 1.3 times in top, so the present configuration needs about 550 CPU minutes in all, about as much as the run that drew the clock path, and CI on a 2-core machine would not land within 120 minutes.
+
+| Bench | Share | ci run (merged netlist) | Present netlist, estimate | Attempts |
+|---|---|---|---|---|
+| clock_skew | 60 | 96.8 | about 150 | coincident pairs (4.2 to 2.0 CPU min a sample); comparator replicas (197 to 151 s); merged netlist (151 to 84 s, not kept for its mismatch); trtol 50 and trap left out for 0.17 ps and up to 3.5 ps of error |
+| delay_line | 30 | 82.4, longest 15.0 | about 110 | idle paths held and samplers dropped (13.2 to 7.5 to 9.4 CPU min); comparator replicas (15% less, strobe 1.8 ps later, not kept); merged netlist (1200 to 818 s, not kept); coarser grids moved the spans |
+| clockpath delay_line | 25 | see the README | same | clock path alone with kit-device loads (1154 to 1041 s); merged netlist; coarser grids moved the spans |
+| top | 25 | 66.9, longest 24.6 at fast | about 85 | 48 to 40 samples a channel; comparator replicas and trap (2573 to 1820 s at tt); merged netlist, not kept |
+| sfdr | 20 | 58.2, longest 21.0 at fast | same | companion comparator replica; trap (1390 to 1054 s at slow); KLU |
+| reset_align | 15 | 38.0, longest 13.2 | same | free-running dividers apart, six reloads, each case ended at its last read, trap (1425 to 789 s at tt) |
+| oxide, power, offset_trim, capture, comparator_noise, hold_skew | 25 | 31.0 with hold_skew | slightly more | |
+
+Every run of top and sfdr takes about 20 to 25 CPU minutes, the delay sweep about 15 to 18 on Magic's netlist, so those runs stand at or above the 20-minute limit for one run. What is left is device evaluation on the extracted clock path with one mismatch draw a drawn device, and the time points that the rows need.
