@@ -46,66 +46,69 @@ The first frame word after reset carries a wrong decision, so the calibration lo
 
 Every figure is from the run named beside it. A row not met stands in signoff/pending with its figure and reason.
 
-The clock path is drawn (layout/clock_path.tcl) and passes the kit's DRC and LVS. Every bench that places the clock path simulates its extracted netlist, so the delay, skew and power rows are judged on it. The single-channel sfdr harness places the clock path's leaf cells on their own and keeps their schematics with estimated wire loads. The track-and-holds, comparators and phase generator are schematics. The run named "ci" is one whole run of `.ci/run` in a fresh clone beside a copy of shared, with an empty HOME, on 2026-12-20 from 19:23 UTC at commit faf885a, while other simulations shared the machine. It took 88 minutes and `.ci/run` exited with an error. Its himtrim configuration ended `SIGNOFF FAIL`, because 4 of the 60 clock_skew samples stopped in their post (the held value drifted while the common-mode lift settled), and everything else that failed stood in signoff/pending. The post now accepts that drift. Re-run on the 60 waveforms of that run it reads every sample, and the skew figures below come from that re-run. Two later changes move no figure: the skew fit now takes the source's slope once, and the skew and hold-skew benches share one include for their phases. Rerun, clock_skew samples 1 and 2 at tt, the hold_skew bench at tt and four re-posted clock_skew samples repeat that run's values.
+The clock path is drawn (layout/clock_path.tcl) and passes the kit's DRC and LVS. Every bench that places the clock path simulates its extracted netlist, so the delay, skew and power rows are judged on it: Magic's extraction in the whole-circuit configuration, and in the clock path's own configuration the same netlist with the copies of each schematic device merged (identical without mismatch, see the design notes). The single-channel sfdr harness places the clock path's leaf cells on their own and keeps their schematics with estimated wire loads. The track-and-holds, comparators and phase generator are schematics.
 
-| Row | Limit | Worst figure | At | Run | State |
+The run named "ci" is one whole run of `.ci/run` in a fresh clone beside a copy of shared, with an empty HOME, on 2026-12-21 from 02:06 UTC at commit cb35401, while one other simulation shared the machine. It took 88 minutes on 8 cores. Its himtrim configuration simulated the merged netlist in every bench that places the clock path, and ended `SIGNOFF FAIL` because one of its 120 skew values, 6.11 ps at slow, missed the 6 ps row; the merged netlist gives the copies of one device a single mismatch draw and spreads the skew more than the drawn devices do. The himtrim configuration now simulates Magic's netlist. Without mismatch the two netlists give the same figures (design notes), so every other row of that run stands as it is, and the skew row's figures below come from the run named "skew", `signoff sim signoff/himtrim.toml clock_skew` on the present configuration, 20 samples at every corner, started at 03:09 UTC. The skew run took 159 CPU minutes for its 60 samples while the ci run still shared the machine. The whole `.ci/run` has not been run again on the present configuration.
+
+| Row | Limit | Worst figure | At | Run, netlist | State |
 |---|---|---|---|---|---|
-| function_typical | at most 5 mV | 0.18 mV | tt | ci, top | met |
-| function_corners | at most 5 mV | 1.39 mV (0.18 tt, 0.17 fast) | slow | ci, top | met |
-| sfdr | at least 52 dB | 60.6 dB (77.6 tt, 80.6 fast) | slow | ci, sfdr | met |
-| delay_span_below | at least 8 ps | 9.06 ps | fast, 0 C | ci, delay_line, extracted | met |
-| delay_span_above | at least 8 ps | 6.76 ps (9.07 ps at fast, 105 C) | fast, 0 C | ci, delay_line, extracted | unmet |
+| function_typical | at most 5 mV | 0.157 mV | tt | ci, top, extracted | met |
+| function_corners | at most 5 mV | 1.418 mV (0.157 tt, 0.105 fast) | slow | ci, top, extracted | met |
+| sfdr | at least 52 dB | 61.0 dB (78.1 fast) | slow | ci, sfdr, schematic | met |
+| delay_span_below | at least 8 ps | 9.062 ps | fast, 0 C | ci, delay_line, extracted | met |
+| delay_span_above | at least 8 ps | 6.764 ps (14.76 ps at most) | fast, 0 C | ci, delay_line, extracted | unmet |
 | delay_step | at most 0.6 ps | 0.566 ps | slow, 105 C | ci, delay_line, extracted | met |
 | delay_monotonic | at least 0 ps | 0.204 ps | fast, 0 C | ci, delay_line, extracted | met |
-| skew_before_calibration | within 6 ps | -4.17 ps, all 120 values within | slow | ci, clock_skew, extracted, post re-run | met |
-| trim_span_below | at least 12 mV | 13.26 mV | slow | ci, offset_trim | met |
-| trim_span_above | at least 12 mV | 13.06 mV | slow | ci, offset_trim | met |
-| trim_step | at most 0.3 mV | 0.239 mV | fast | ci, offset_trim | met |
-| power | at most 3.5 mW | 4.27 mW, logic 0.15 mW apart | tt | ci, power, extracted | unmet |
+| skew_before_calibration | within 6 ps | -4.20 ps, all 120 values within | slow | skew, clock_skew, extracted | met |
+| trim_span_below | at least 12 mV | 13.26 mV | slow | ci, offset_trim, schematic | met |
+| trim_span_above | at least 12 mV | 13.06 mV | slow | ci, offset_trim, schematic | met |
+| trim_step | at most 0.3 mV | 0.239 mV | fast | ci, offset_trim, schematic | met |
+| power | at most 3.5 mW | 4.33 mW | tt | ci, power, extracted | unmet |
 | strobe_interval (R1) | at least 50 ps | 144.0 ps | fast, 0 C | ci, delay_line, extracted | met |
-| capture_errors (R2) | 0 bits | 0 | every corner | ci, top | met |
-| reset_alignment (R3) | 0 of 48 cases | 0 | every corner | ci, reset_align | met |
-| divider_startup | 0 of 48 cases | 0 | every corner | ci, reset_align | met |
-| class_spread (R14) | at most 0.5 ps | 0.353 ps (0.056 tt, 0.138 fast) | slow | ci, top | met |
-| comparator_noise_typical (R5) | at most 160 uV | 123 uV (estimate from .noise) | tt | ci, comparator_noise | met |
-| comparator_noise_fast (R5) | at most 180 uV | 169 uV (estimate from .noise) | fast | ci, comparator_noise | met |
-| capture_function | 0 of 240 bits | 0 | every corner | ci, capture | met |
-| phase_function | 0 periods | 0 | every corner | ci, capture | met |
-| oxide_stress (R18) | at most 1.32 V | 1.491 V (1.394 tt, 1.282 slow) | fast | ci, oxide | unmet |
+| capture_errors (R2) | 0 bits | 0 | every corner | ci, top, extracted | met |
+| reset_alignment (R3) | 0 of 48 cases | 0 | every corner | ci, reset_align, schematic | met |
+| divider_startup | 0 of 32 start states | 0 | every corner | ci, reset_align, schematic | met |
+| class_spread (R14) | at most 0.5 ps | 0.347 ps (0.028 to 0.347) | slow | ci, top, extracted | met |
+| comparator_noise_typical (R5) | at most 160 uV | 123 uV (estimate from .noise) | tt | ci, comparator_noise, schematic | met |
+| comparator_noise_fast (R5) | at most 180 uV | 169 uV (estimate from .noise) | fast | ci, comparator_noise, schematic | met |
+| capture_function | 0 of 240 bits | 0 | every corner | ci, capture, schematic | met |
+| phase_function | 0 periods | 0 | every corner | ci, capture, schematic | met |
+| oxide_stress (R18) | at most 1.32 V | 1.491 V (1.282 slow) | fast | ci, oxide, extracted | unmet |
 | residual_skew, image, model_agreement, logic and flow rows | | not built | | | pending |
 
-The drawn clock path's own configuration, signoff/clockpath.toml, passes DRC (the kit's KLayout deck), LVS (769 devices and 30 ports of the clock path) and extraction (1263 fF of wiring) in the ci run, and ends `SIGNOFF OPEN`. Its delay_step row reads 0.566 ps at slow, 105 C and its own hold_skew row, the systematic hold-edge skew of each channel path against the reference path without mismatch, 0.088 ps at slow (at most 1.0 ps). signoff judges both only as met on the schematic, because their benches load the drawn clock path with the track-and-holds, comparators and clock buffers, which are not drawn. The planted fault that draws channel 1 unmirrored moves that skew by at most 0.05 ps, so the row does not catch it. All three stand in signoff/pending.
+The drawn clock path's own configuration, signoff/clockpath.toml, ends `SIGNOFF PASS` in the ci run: DRC (the kit's KLayout deck), LVS (769 devices and 30 ports of the clock path), extraction (1263 fF of wiring), both rows and the planted fault. Its benches place only the clock path, with kit-device clock buffers and kit-device replicas of the track-and-hold, comparator and sub-ADC clock-buffer inputs on its pins, and simulate the merged netlist. Its delay_step row reads 0.566 ps at slow, 105 C (0.361 ps at best), and its own hold_skew row, the systematic hold-edge skew of each channel path against the reference path read at the track pins without mismatch, 0.017 ps at slow (0.008 ps at fast), at most 1.0 ps. The planted fault, channel 1's track wire drawn with a 100 um detour on metal 1, fails hold_skew at every corner (1.52 to 2.68 ps in signoff sim runs recorded in the design notes).
 
-The clock_skew bench gave these channel-to-reference skews over its 20 samples, each from two coincident pairs on a rising and a falling zero crossing of the tone (ci, clock_skew, post re-run):
+The clock_skew bench gave these channel-to-reference skews over its 20 samples, each from two coincident pairs on a rising and a falling zero crossing of the tone (skew run, Magic's netlist):
 
 | Corner | Channel 0 mean, sigma | Channel 1 mean, sigma | Range | Spine to switch |
 |---|---|---|---|---|
-| tt | -0.51 ps, 1.71 ps | 0.18 ps, 1.20 ps | -3.89 to 2.49 ps | 209 to 213 ps |
-| slow | -0.67 ps, 2.21 ps | -0.02 ps, 1.72 ps | -4.17 to 3.30 ps | 316 to 324 ps |
-| fast | -0.39 ps, 1.44 ps | 0.21 ps, 0.96 ps | -3.63 to 1.96 ps | 165 to 168 ps |
+| tt | -0.50 ps, 1.72 ps | 0.19 ps, 1.24 ps | -3.94 to 2.59 ps | 209 to 213 ps |
+| slow | -0.67 ps, 2.21 ps | -0.02 ps, 1.72 ps | -4.20 to 3.27 ps | 316 to 324 ps |
+| fast | -0.40 ps, 1.44 ps | 0.22 ps, 0.98 ps | -3.66 to 1.97 ps | 165 to 169 ps |
 
-At tt the top bench puts both channels within 0.3 ps of the reference at mid-code (ci, top). The first frame after reset is left out of every fit. The crossed corners ran once outside CI and are recorded in doc/design_notes.md. There the comparator's trim range at ss, 1.32 V, 0 C misses and stands in signoff/pending, and sfdr at ss, 1.08 V, 0 C with bcs passives, which missed before, reads 61.8 dB with the present strobe.
+The first frame after reset is left out of every fit. The crossed corners ran once outside CI and are recorded in doc/design_notes.md. There the comparator's trim range at ss, 1.32 V, 0 C misses and stands in signoff/pending, and sfdr at ss, 1.08 V, 0 C with bcs passives reads 61.8 dB.
 
 The stretch rows gate nothing and are not measured yet. Not run at all: the model, logic and flow rows, which have no bench yet.
 
 ### CPU time
 
-Each run uses one core. The times below are each run's wall minutes in the ci run, from its folder's file times, while eight sign-off workers and up to three other simulations shared eight cores, so the CPU time is lower. The whole run took 88 minutes on 8 cores and 542 CPU minutes by `time`, with its runs adding up to about 594 such minutes, far over the 200 CPU minutes and 120 minutes of CI on a machine with 2 cores that the plan sets (R17), and top, delay_line, sfdr and reset_align each have a run above 15 minutes.
+Each run uses one core. The table gives each bench's ngspice CPU minutes in the ci run, added up from what each run printed (benches/cpu_time.sh reads them from /proc, because ngspice's own rusage times are wall-clock here), while eight sign-off workers and one other simulation shared eight cores. The runs add up to 451 CPU minutes, and `time` gave 454 CPU minutes and 88 minutes for the whole `.ci/run`, against 542 and 88 in the run that drew the clock path. In the present configuration clock_skew, delay_line, top, power and oxide simulate Magic's netlist, which costs more (about 150, 110 and 85 CPU minutes for the first three), so the whole run needs about 550 CPU minutes, far over the 200 of the budget and the 120 minutes of CI on a machine with 2 cores. top and sfdr have runs above 20 CPU minutes. The design notes (Bench cost) give each bench's profile, share and attempts, and ci_cpu_minutes stands in signoff/pending.
 
-| Bench | Runs | Minutes | Longest run |
-|---|---|---|---|
-| clock_skew | 60 | 159.6 | 3.7 |
-| top | 3 | 104.4 | 38.6 |
-| delay_line | 6 | 102.8 | 17.8 |
-| sfdr | 3 | 64.4 | 22.7 |
-| reset_align | 3 | 48.0 | 17.2 |
-| oxide | 3 | 9.6 | 3.6 |
-| offset_trim | 3 | 7.5 | 2.6 |
-| power | 1 | 7.0 | 7.0 |
-| capture | 3 | 2.5 | 1.0 |
-| comparator_noise | 2 | 0.0 | 0.0 |
-| clockpath: delay_line | 6 | 76.6 | 13.5 |
-| clockpath: hold_skew | 3 | 4.8 | 1.7 |
+| Bench | Runs | CPU minutes | Longest run | Netlist in the ci run |
+|---|---|---|---|---|
+| clock_skew | 60 | 96.8 | 2.0 | merged |
+| delay_line | 6 | 82.4 | 15.0 | merged |
+| top | 3 | 66.9 | 24.6 | merged |
+| sfdr | 3 | 58.2 | 21.0 | schematic leaves |
+| reset_align | 3 | 38.0 | 13.2 | no clock path |
+| offset_trim | 3 | 9.9 | 3.5 | no clock path |
+| oxide | 3 | 9.5 | 3.3 | merged |
+| power | 1 | 5.5 | 5.5 | merged |
+| capture | 3 | 3.2 | 1.1 | no clock path |
+| comparator_noise | 2 | 0.1 | 0.0 | no clock path |
+| clockpath: delay_line | 6 | 74.7 | 12.9 | merged |
+| clockpath: hold_skew | 3 | 2.7 | 0.9 | merged |
+| clockpath: track_detour fault (hold_skew) | 3 | 3.4 | 1.2 | merged, patched |
 
 ## Use
 
