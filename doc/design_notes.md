@@ -395,7 +395,7 @@ Device evaluation takes 87 to 93% of every run's analysis time, and the matrix f
 
 **Trap at reltol=1e-4 moves every instant alike.** Over the first 30 ns of the top bench at tt, the held values at 1e-4 differ from a run at 1e-5 (both trap) by up to 0.54 mV. A shift of every sampler's instant by the same 0.61 ps, with offsets of 0.05 mV or less, accounts for all but 0.18 mV of it (0.08 mV rms), and the fits of the top bench take such a shift out as delay, while the skews between samplers do not see it. The raw difference is therefore above the 0.3 mV aim for a held value, and the part that reaches a figure is below it. The slow corner was not run this way.
 
-**The budget is not met.** The shares below split the 200 CPU-minute aim over the benches by what their rows need. The ci run of commit cb35401 gives each bench's ngspice CPU minutes, with every bench that places the clock path on the merged netlist. In the present configuration the whole-circuit benches that place the clock path (clock_skew, delay_line, top, power, oxide) simulate Magic's netlist again, which costs 1.5 to 1.7 times as much in clock_skew (151 against 84 CPU s a sample at tt without mismatch, and 160 s a sample in the skew run below against 97 s in the ci run), 1.5 times in the delay sweep (1200 against 818 s at tt, 0 C) and about 1.3 times in top, so the present configuration needs about 550 CPU minutes in all, about as much as the run that drew the clock path, and CI on a 2-core machine would not land within 120 minutes.
+**The budget is not met.** The shares below split the 200 CPU-minute aim over the benches by what their rows need. The ci run of commit cb35401 gives each bench's ngspice CPU minutes, with every bench that places the clock path on the merged netlist. In the present configuration the whole-circuit benches that place the clock path (clock_skew, delay_line, top, power, oxide) simulate Magic's netlist again, which costs 1.5 to 1.7 times as much in clock_skew (151 against 84 CPU s a sample at tt without mismatch, and 159 CPU minutes for the 60 samples of the skew run named in the README against 97 in the ci run), 1.5 times in the delay sweep (1200 against 818 s at tt, 0 C) and about 1.3 times in top, so the present configuration needs about 550 CPU minutes in all, about as much as the run that drew the clock path, and CI on a 2-core machine would not land within 120 minutes.
 
 | Bench | Share | ci run (merged netlist) | Present netlist, estimate | Attempts |
 |---|---|---|---|---|
