@@ -48,7 +48,7 @@ Every figure is from the run named beside it. A row not met stands in signoff/pe
 
 The clock path is drawn (layout/clock_path.tcl) and passes the kit's DRC and LVS. Every bench that places the clock path simulates its extracted netlist, so the delay, skew and power rows are judged on it: Magic's extraction in the whole-circuit configuration, and in the clock path's own configuration the same netlist with the copies of each schematic device merged (identical without mismatch, see the design notes). The single-channel sfdr harness places the clock path's leaf cells on their own and keeps their schematics with estimated wire loads. The track-and-holds, comparators and phase generator are schematics.
 
-The run named "ci" is one whole run of `.ci/run` in a fresh clone beside a copy of shared, with an empty HOME, on 2026-12-21 from 02:06 UTC at commit cb35401, while one other simulation shared the machine. It took 88 minutes on 8 cores. Its himtrim configuration simulated the merged netlist in every bench that places the clock path, and ended `SIGNOFF FAIL` because one of its 120 skew values, 6.11 ps at slow, missed the 6 ps row; the merged netlist gives the copies of one device a single mismatch draw and spreads the skew more than the drawn devices do. The himtrim configuration now simulates Magic's netlist. Without mismatch the two netlists give the same figures (design notes), so every other row of that run stands as it is, and the skew row's figures below come from the run named "skew", `signoff sim signoff/himtrim.toml clock_skew` on the present configuration, 20 samples at every corner, started at 03:09 UTC. The skew run took 159 CPU minutes for its 60 samples while the ci run still shared the machine. The whole `.ci/run` has not been run again on the present configuration.
+The run named "ci" is one whole run of `.ci/run` in a fresh clone beside a copy of shared, with an empty HOME, on 2026-12-21 from 02:06 UTC at commit cb35401, while one other simulation and, in its last 25 minutes, the eight runs of the skew run below shared the machine. It took 88 minutes on 8 cores. Its himtrim configuration simulated the merged netlist in every bench that places the clock path, and ended `SIGNOFF FAIL` because one of its 120 skew values, 6.11 ps at slow, missed the 6 ps row; the merged netlist gives the copies of one device a single mismatch draw and spreads the skew more than the drawn devices do. The himtrim configuration now simulates Magic's netlist. Without mismatch the two netlists give the same figures (design notes), so every other row of that run stands as it is, and the skew row's figures below come from the run named "skew", `signoff sim signoff/himtrim.toml clock_skew` on the present configuration, 20 samples at every corner, started at 03:09 UTC. The skew run took 159 CPU minutes for its 60 samples while the ci run still shared the machine. The whole `.ci/run` has not been run again on the present configuration.
 
 | Row | Limit | Worst figure | At | Run, netlist | State |
 |---|---|---|---|---|---|
@@ -92,7 +92,7 @@ The stretch rows gate nothing and are not measured yet. Not run at all: the mode
 
 ### CPU time
 
-Each run uses one core. The table gives each bench's ngspice CPU minutes in the ci run, added up from what each run printed (benches/cpu_time.sh reads them from /proc, because ngspice's own rusage times are wall-clock here), while eight sign-off workers and one other simulation shared eight cores. The runs add up to 451 CPU minutes, and `time` gave 454 CPU minutes and 88 minutes for the whole `.ci/run`, against 542 and 88 in the run that drew the clock path. In the present configuration clock_skew, delay_line, top, power and oxide simulate Magic's netlist, which costs more (about 150, 110 and 85 CPU minutes for the first three), so the whole run needs about 550 CPU minutes, far over the 200 of the budget and the 120 minutes of CI on a machine with 2 cores. top and sfdr have runs above 20 CPU minutes. The design notes (Bench cost) give each bench's profile, share and attempts, and ci_cpu_minutes stands in signoff/pending.
+Each run uses one core. The table gives each bench's ngspice CPU minutes in the ci run, added up from what each run printed (benches/cpu_time.sh reads them from /proc, because ngspice's own rusage times are wall-clock here), while eight sign-off workers, one other simulation and, at the end, the skew run shared eight cores. The runs add up to 451 CPU minutes, and `time` gave 454 CPU minutes and 88 minutes for the whole `.ci/run`, against 542 and 88 in the run that drew the clock path. In the present configuration clock_skew, delay_line, top, power and oxide simulate Magic's netlist, which costs more (about 150, 110 and 85 CPU minutes for the first three), so the whole run needs about 550 CPU minutes, far over the 200 of the budget and the 120 minutes of CI on a machine with 2 cores. top and sfdr have runs above 20 CPU minutes. The design notes (Bench cost) give each bench's profile, share and attempts, and ci_cpu_minutes stands in signoff/pending.
 
 | Bench | Runs | CPU minutes | Longest run | Netlist in the ci run |
 |---|---|---|---|---|
