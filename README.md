@@ -32,9 +32,9 @@ Himtrim is a two-way time-interleaved, 800 MS/s differential track-and-hold fron
 | rst_n | in | Reset, low active, synchronized on the chip |
 | dcode0[5:0], dcode1[5:0] | in | Delay codes of channels 0 and 1, mid-code 32 |
 | trim0[6:0], trim1[6:0], trimr[6:0] | in | Offset trims of the channel and reference comparators, mid-code 64 |
-| hold0p, hold0n, hold1p, hold1n | out | Held voltages to the sub-ADCs, each loaded by 50 fF |
-| clk0, clk1 | out | Hold-phase clocks for the sub-ADCs |
-| word[7:0] | out | Decisions of one frame, stable for a whole frame |
+| hold0p, hold0n, hold1p, hold1n | out | Held voltages to the sub-ADCs, each loaded by 50 fF. A channel holds from its sampling edge until its track opens again on the master falling edge 1.875 ns (three half periods of the master clock) after that edge, and both edges pass through the same clock path. The sub-ADC must take the held value 100 ps before the hold ends, when the comparator has returned to reset and the value has settled. The top and sfdr benches read it there. |
+| clk0, clk1 | out | Buffered copies of the strobes of the channel 0 and channel 1 comparators. Each is high while its comparator decides. It rises after its channel's hold edge and falls after the next master rising edge, shortly after the comparator has returned to reset. At that falling edge the reset still moves the held value by an amount that depends on the signal, so a sub-ADC that samples there fails the specification's SFDR. No bench reads the held value at that edge. |
+| word[7:0] | out | Decisions of one frame, stable for a whole frame. The six master rising edges of a frame are its slots 0 to 5, and slot 0 is the edge on which channel 0 and the reference sample together. word[0], word[2] and word[4] carry channel 0's decisions of slots 0, 2 and 4, and word[1], word[3] and word[5] carry channel 1's decisions of slots 1, 3 and 5. word[6] and word[7] carry the reference's decisions of slots 0 and 3, so word[6] pairs with word[0] and word[7] with word[3]. A bit is 1 when its comparator decided that the held voltage, p minus n, was positive. The word that loads on the falling edge of clk_frame after slot 1 carries the decisions of the frame before. |
 | clk_frame | out | 133.33 MHz frame clock, the word changes on its falling edge |
 | vdd | | 1.2 V supply of the samplers, comparators, clock path and dividers |
 | vddl | | 1.2 V supply of decision capture and the frame clock, kept apart so that the power row can leave the logic out |

@@ -75,7 +75,7 @@ The path from the spine to the switch takes 215.2 to 219.7 ps over the samples, 
 
 ## Comparator
 
-**The offset depended on the previous decision by 0.1 to 0.3 mV.** A NAND set-reset latch loaded the latch nodes differently in its two states. Inverter buffers in front of a NOR latch remove the hysteresis.
+**The offset depended on the previous decision by 0.1 to 0.3 mV.** A NAND set-reset latch loaded the latch nodes differently in its two states. Inverter buffers in front of a NOR latch remove the hysteresis at tt. At slow the trip point still moves with the previous decision, which no row limits and no bench measures.
 
 **The first trim units made decisions slow.** Units of 0.3u by 0.2u put about 100 fF on each integration node and decisions took over 500 ps at tt. Near-minimum 0.22u by 0.13u units fixed it.
 
