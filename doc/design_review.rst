@@ -201,7 +201,7 @@ Found while building
      - The strobe ends on the spine's rising edge through one inverter in each switch driver, 453 ps before the read at slow.
      - sfdr bench: 60.6 dB at slow, 77.6 dB at tt and 80.6 dB at fast, and 61.8 dB at ss, 1.08 V, 0 C with bcs passives. With the spine now feeding the drivers, the extracted delay range above mid-code at fast, 0 C fell from 7.88 to 6.76 ps, which is pending.
    * - B3
-     - A sub-ADC sampling at the fall of clk0 or clk1 sees the comparator's reset moving the held value.
+     - A sub-ADC sampling as clk0 or clk1 falls sees the comparator's reset moving the held value.
      - Fails sfdr
      - The port table sets the read 100 ps before the hold ends.
-     - sfdr and top benches read there, none at the fall.
+     - The sfdr and top benches read there.
