@@ -46,20 +46,20 @@ The first frame word after reset carries a wrong decision, so the calibration lo
 
 Every figure is from the run named beside it. A row not met stands in signoff/pending with its figure and reason.
 
-The clock path is drawn (layout/clock_path.tcl) and passes the kit's DRC and LVS. Every bench that places the clock path simulates its extracted netlist, so the delay, skew and power rows are judged on it: Magic's extraction in the whole-circuit configuration, and in the clock path's own configuration the same netlist with the copies of each schematic device merged (identical without mismatch, see the design notes). The single-channel sfdr harness places the clock path's leaf cells on their own and keeps their schematics with estimated wire loads. The track-and-holds, comparators and phase generator are schematics.
+The clock path is drawn (layout/clock_path.tcl) and passes the kit's DRC and LVS. Every bench that places the clock path simulates its extracted netlist, so the delay, skew and power rows are judged on it: Magic's extraction in the whole-circuit configuration, and in the clock path's own configuration the same netlist with the copies of each schematic device merged (without mismatch the delay sweep at tt, 0 C reads the same on both to every printed digit and the skew bench at tt within 0.003 ps, see the design notes). The single-channel sfdr harness places the clock path's leaf cells on their own and keeps their schematics with estimated wire loads. The track-and-holds, comparators and phase generator are schematics.
 
-The run named "ci" is one whole run of `.ci/run` in a fresh clone beside a copy of shared, with an empty HOME, on 2026-12-21 from 02:06 UTC at commit cb35401, while one other simulation and, in its last 25 minutes, the eight runs of the skew run below shared the machine. It took 88 minutes on 8 cores. Its himtrim configuration simulated the merged netlist in every bench that places the clock path, and ended `SIGNOFF FAIL` because one of its 120 skew values, 6.11 ps at slow, missed the 6 ps row; the merged netlist gives the copies of one device a single mismatch draw and spreads the skew more than the drawn devices do. The himtrim configuration now simulates Magic's netlist. Without mismatch the two netlists give the same figures (design notes), so every other row of that run stands as it is, and the skew row's figures below come from the run named "skew", `signoff sim signoff/himtrim.toml clock_skew` on the present configuration, 20 samples at every corner, started at 03:09 UTC. The skew run took 159 CPU minutes for its 60 samples while the ci run still shared the machine. The whole `.ci/run` has not been run again on the present configuration.
+The run named "ci" is one whole run of `.ci/run` in a fresh clone beside a copy of shared, with an empty HOME, on 2026-12-21 from 14:35 UTC at commit 64d794e, with no other simulation started beside it. It took 83 minutes on 8 cores and ended with exit status 0: the himtrim configuration `SIGNOFF OPEN` (19 of its 32 rows met, every other row in signoff/pending) and the clock path's own configuration `SIGNOFF PASS`. The himtrim configuration simulates Magic's netlist in every bench that places the clock path, every drawn device with its own mismatch draw. An earlier whole run, at commit cb35401, simulated the merged netlist (design notes, "The merged netlist overstated the skew spread"). Against that run, the top bench's rows moved (function_typical from 0.157 to 0.167 mV, function_corners from 1.418 to 1.502 mV, class_spread from 0.347 to 0.352 ps), the skew row and the table of skews below read the same, to every digit printed, as a clock_skew run on Magic's netlist made at 03:09 UTC the same day, and every other figure in the table below is the same to its printed digits.
 
 | Row | Limit | Worst figure | At | Run, netlist | State |
 |---|---|---|---|---|---|
-| function_typical | at most 5 mV | 0.157 mV | tt | ci, top, extracted | met |
-| function_corners | at most 5 mV | 1.418 mV (0.157 tt, 0.105 fast) | slow | ci, top, extracted | met |
+| function_typical | at most 5 mV | 0.167 mV | tt | ci, top, extracted | met |
+| function_corners | at most 5 mV | 1.502 mV (0.167 tt, 0.083 fast) | slow | ci, top, extracted | met |
 | sfdr | at least 52 dB | 61.0 dB (78.1 fast) | slow | ci, sfdr, schematic | met |
 | delay_span_below | at least 8 ps | 9.062 ps | fast, 0 C | ci, delay_line, extracted | met |
 | delay_span_above | at least 8 ps | 6.764 ps (14.76 ps at most) | fast, 0 C | ci, delay_line, extracted | unmet |
 | delay_step | at most 0.6 ps | 0.566 ps | slow, 105 C | ci, delay_line, extracted | met |
 | delay_monotonic | at least 0 ps | 0.204 ps | fast, 0 C | ci, delay_line, extracted | met |
-| skew_before_calibration | within 6 ps | -4.20 ps, all 120 values within | slow | skew, clock_skew, extracted | met |
+| skew_before_calibration | within 6 ps | -4.20 ps, all 120 values within | slow | ci, clock_skew, extracted | met |
 | trim_span_below | at least 12 mV | 13.26 mV | slow | ci, offset_trim, schematic | met |
 | trim_span_above | at least 12 mV | 13.06 mV | slow | ci, offset_trim, schematic | met |
 | trim_step | at most 0.3 mV | 0.239 mV | fast | ci, offset_trim, schematic | met |
@@ -68,7 +68,7 @@ The run named "ci" is one whole run of `.ci/run` in a fresh clone beside a copy 
 | capture_errors (R2) | 0 bits | 0 | every corner | ci, top, extracted | met |
 | reset_alignment (R3) | 0 of 48 cases | 0 | every corner | ci, reset_align, schematic | met |
 | divider_startup | 0 of 32 start states | 0 | every corner | ci, reset_align, schematic | met |
-| class_spread (R14) | at most 0.5 ps | 0.347 ps (0.028 to 0.347) | slow | ci, top, extracted | met |
+| class_spread (R14) | at most 0.5 ps | 0.352 ps (0.068 fast, 0.069 tt) | slow | ci, top, extracted | met |
 | comparator_noise_typical (R5) | at most 160 uV | 123 uV (estimate from .noise) | tt | ci, comparator_noise, schematic | met |
 | comparator_noise_fast (R5) | at most 180 uV | 169 uV (estimate from .noise) | fast | ci, comparator_noise, schematic | met |
 | capture_function | 0 of 240 bits | 0 | every corner | ci, capture, schematic | met |
@@ -78,7 +78,7 @@ The run named "ci" is one whole run of `.ci/run` in a fresh clone beside a copy 
 
 The drawn clock path's own configuration, signoff/clockpath.toml, ends `SIGNOFF PASS` in the ci run: DRC (the kit's KLayout deck), LVS (769 devices and 30 ports of the clock path), extraction (1263 fF of wiring), both rows and the planted fault. Its benches place only the clock path, with kit-device clock buffers and kit-device replicas of the track-and-hold, comparator and sub-ADC clock-buffer inputs on its pins, and simulate the merged netlist. Its delay_step row reads 0.566 ps at slow, 105 C (0.361 ps at best), and its own hold_skew row, the systematic hold-edge skew of each channel path against the reference path read at the track pins without mismatch, 0.017 ps at slow (0.008 ps at fast), at most 1.0 ps. The planted fault, channel 1's track wire drawn with a 100 um detour on metal 1, fails hold_skew at every corner (1.52 to 2.68 ps in signoff sim runs recorded in the design notes).
 
-The clock_skew bench gave these channel-to-reference skews over its 20 samples, each from two coincident pairs on a rising and a falling zero crossing of the tone (skew run, Magic's netlist):
+The clock_skew bench gave these channel-to-reference skews over its 20 samples, each from two coincident pairs on a rising and a falling zero crossing of the tone (ci run, Magic's netlist):
 
 | Corner | Channel 0 mean, sigma | Channel 1 mean, sigma | Range | Spine to switch |
 |---|---|---|---|---|
@@ -92,23 +92,24 @@ The stretch rows gate nothing and are not measured yet. Not run at all: the mode
 
 ### CPU time
 
-Each run uses one core. The table gives each bench's ngspice CPU minutes in the ci run, added up from what each run printed (benches/cpu_time.sh reads them from /proc, because ngspice's own rusage times are wall-clock here), while eight sign-off workers, one other simulation and, at the end, the skew run shared eight cores. The runs add up to 451 CPU minutes, and `time` gave 454 CPU minutes and 88 minutes for the whole `.ci/run`, against 542 and 88 in the run that drew the clock path. In the present configuration clock_skew, delay_line, top, power and oxide simulate Magic's netlist, which costs more (about 150, 110 and 85 CPU minutes for the first three), so the whole run needs about 550 CPU minutes, far over the 200 of the budget and the 120 minutes of CI on a machine with 2 cores. top and sfdr have runs above 20 CPU minutes. The design notes (Bench cost) give each bench's profile, share and attempts, and ci_cpu_minutes stands in signoff/pending.
+Each run uses one core. The table gives each bench's ngspice CPU minutes in the ci run, added up from what each run printed (benches/cpu_time.sh reads them from /proc, because ngspice's own rusage times are wall-clock here), while the eight sign-off workers shared eight cores. The runs add up to 561 CPU minutes, and `time` gave 564 CPU minutes (user and system) and 83 minutes for the whole `.ci/run`, against 542 and 88 in the run that drew the clock path and 454 in the run of cb35401 on the merged netlist. That is far over the 200 of the budget and the 300 of the cap, and CI would not land within 120 minutes on a machine with 2 cores. Five runs take over 20 CPU minutes: top at fast (32.6), tt (31.1) and slow (25.5), and sfdr at tt and fast (20.6 each); the delay sweep's runs take 18.3 to 19.8. The design notes (Bench cost) give each bench's profile, share and attempts, and ci_cpu_minutes stands in signoff/pending.
 
 | Bench | Runs | CPU minutes | Longest run | Netlist in the ci run |
 |---|---|---|---|---|
-| clock_skew | 60 | 96.8 | 2.0 | merged |
-| delay_line | 6 | 82.4 | 15.0 | merged |
-| top | 3 | 66.9 | 24.6 | merged |
-| sfdr | 3 | 58.2 | 21.0 | schematic leaves |
-| reset_align | 3 | 38.0 | 13.2 | no clock path |
-| offset_trim | 3 | 9.9 | 3.5 | no clock path |
-| oxide | 3 | 9.5 | 3.3 | merged |
-| power | 1 | 5.5 | 5.5 | merged |
-| capture | 3 | 3.2 | 1.1 | no clock path |
+| clock_skew | 60 | 154.4 | 3.2 | Magic's |
+| delay_line | 6 | 113.6 | 19.8 | Magic's |
+| top | 3 | 89.2 | 32.6 | Magic's |
+| sfdr | 3 | 57.6 | 20.6 | schematic leaves |
+| reset_align | 3 | 37.9 | 12.9 | no clock path |
+| oxide | 3 | 11.7 | 4.0 | Magic's |
+| offset_trim | 3 | 10.6 | 3.8 | no clock path |
+| power | 1 | 7.7 | 7.7 | Magic's |
+| capture | 3 | 3.8 | 1.3 | no clock path |
 | comparator_noise | 2 | 0.1 | 0.0 | no clock path |
-| clockpath: delay_line | 6 | 74.7 | 12.9 | merged |
-| clockpath: hold_skew | 3 | 2.7 | 0.9 | merged |
-| clockpath: track_detour fault (hold_skew) | 3 | 3.4 | 1.2 | merged, patched |
+| clockpath: delay_line | 6 | 68.9 | 11.9 | merged |
+| clockpath: hold_skew | 3 | 2.7 | 1.0 | merged |
+| clockpath: track_detour fault (hold_skew) | 3 | 2.4 | 0.8 | merged, patched |
+| all | 99 | 560.6 | | |
 
 ## Use
 

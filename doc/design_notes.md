@@ -387,7 +387,7 @@ Device evaluation takes 87 to 93% of every run's analysis time, and the matrix f
 
 **Magic extracts every copy of a device apart.** The schematic gives each delay line's code switches as one device with m = 2 to 32 and the clock path has 769 devices, but the extraction holds 1,369, one for each copy. layout/merge_copies.py groups the extracted devices by their nets and size, and where the schematic has one device with m = N on the same nets it writes one device with that m, with the copies' junction areas and perimeters summed and shared out, so the circuit is the same without mismatch. Separate schematic instances on the same nets, such as the delay line's 63 units, stay separate. The merged netlist has 799 devices, matches the schematic in signoff's LVS (769 devices and 30 ports) and keeps every extracted capacitor, and the clock path's own configuration simulates it through its extracted key. With mismatch, the copies of one device share one draw, as they do in the schematic, instead of drawing one each as the drawn devices do. Against Magic's netlist without mismatch, the skew bench at tt gives -0.0368 to -0.0142 ps against -0.0372 to -0.0164 ps in 84 CPU s instead of 151, and the hold_skew bench at tt -0.00166 and -0.01059 ps against -0.0017 and -0.0106 ps in 54 CPU s instead of 88. KLU found no operating point of the merged netlist at tt, 0 C in the delay sweep, and the default solver found it by dynamic gmin stepping, so the clock path's own delay deck keeps the default solver. On the merged netlist the delay_line bench at tt, 0 C gives the same spans, steps and strobe interval as on Magic's netlist with KLU, to every printed digit (10.802, 9.794, 0.402 and 0.285 ps, 213.19 ps), in 818 CPU s against 1200 s in the profile above.
 
-**The merged netlist overstated the skew spread.** With the whole himtrim configuration on the merged netlist, the ci run of commit cb35401 read channel-to-reference skews from -5.42 to 6.11 ps at slow, one value over the 6 ps row, with sigmas of 2.04 and 3.05 ps at slow, 1.61 and 1.97 ps at tt and 1.38 and 1.40 ps at fast, against 2.21 and 1.72, 1.71 and 1.20, and 1.44 and 0.96 ps in the run that drew the clock path. A code switch bank drawn as 32 devices then draws one mismatch for all of them, where the layout has 32 independent devices, so the spread grows beyond the drawn circuit's. The himtrim configuration therefore simulates Magic's netlist again, every device with its own draw, and only the clock path's own configuration, which has no mismatch row, keeps the merged netlist. The delay sweep of the himtrim configuration goes back to KLU, with which it found its operating point on Magic's netlist.
+**The merged netlist overstated the skew spread.** With the whole himtrim configuration on the merged netlist, the ci run of commit cb35401 read channel-to-reference skews from -5.42 to 6.11 ps at slow, one value over the 6 ps row, with sigmas of 2.04 and 3.05 ps at slow, 1.61 and 1.97 ps at tt and 1.38 and 1.40 ps at fast, against 2.21 and 1.72, 1.71 and 1.20, and 1.44 and 0.96 ps in the run that drew the clock path. A code switch bank drawn as 32 devices then draws one mismatch for all of them, where the layout has 32 independent devices, so the spread grows beyond the drawn circuit's. The himtrim configuration therefore simulates Magic's netlist again, every device with its own draw, and only the clock path's own configuration, which has no mismatch row, keeps the merged netlist. The delay sweep of the himtrim configuration goes back to KLU, with which it found its operating point on Magic's netlist. The top bench, which has no mismatch, reads slightly more on Magic's netlist: in the ci run of 64d794e function_typical is 0.167 mV against 0.157 mV in the ci run of cb35401, function_corners 1.502 against 1.418 mV at slow and class_spread 0.352 against 0.347 ps at slow. These differences of up to 0.08 mV lie below the 0.3 mV aim for the numerical error of a held value; which part of them the netlists cause and which the solvers' different time steps was not looked at.
 
 **Gear rejected a third of the sampled benches' time points.** In the profile, top rejected 7,242 of 24,128 points and sfdr 21,909 of 74,309, each rejection costing its iterations. The sampled record benches (top and sfdr, through benches/record.spice) now integrate with the trapezoidal rule at the same reltol=1e-4. The top bench at tt, with the comparator replicas and trap, fits 0.167 mV of worst error against 0.179 mV, channel skews of 0.190 and 0.193 ps against 0.197 and 0.186 ps, a class spread of 0.069 ps against 0.056 ps and no capture error of 96 in either, in 1820 CPU s against 2573 s (gear on the profile's design, both on Magic's unmerged extraction). The sfdr bench at slow gives 61.0 dB with trap against 60.4 dB with gear on the same design, in 1054 CPU s against 1390 s.
 
@@ -395,16 +395,16 @@ Device evaluation takes 87 to 93% of every run's analysis time, and the matrix f
 
 **Trap at reltol=1e-4 moves every instant alike.** Over the first 30 ns of the top bench at tt, the held values at 1e-4 differ from a run at 1e-5 (both trap) by up to 0.54 mV. A shift of every sampler's instant by the same 0.61 ps, with offsets of 0.05 mV or less, accounts for all but 0.18 mV of it (0.08 mV rms), and the fits of the top bench take such a shift out as delay, while the skews between samplers do not see it. The raw difference is therefore above the 0.3 mV aim for a held value, and the part that reaches a figure is below it. The slow corner was not run this way.
 
-**The budget is not met.** The shares below split the 200 CPU-minute aim over the benches by what their rows need. The ci run of commit cb35401 gives each bench's ngspice CPU minutes, with every bench that places the clock path on the merged netlist. In the present configuration the whole-circuit benches that place the clock path (clock_skew, delay_line, top, power, oxide) simulate Magic's netlist again, which costs 1.5 to 1.7 times as much in clock_skew (151 against 84 CPU s a sample at tt without mismatch, and 159 CPU minutes for the 60 samples of the skew run named in the README against 97 in the ci run), 1.5 times in the delay sweep (1200 against 818 s at tt, 0 C) and about 1.3 times in top, so the present configuration needs about 550 CPU minutes in all, about as much as the run that drew the clock path, and CI on a 2-core machine would not land within 120 minutes.
+**The budget is not met.** The shares below split the 200 CPU-minute aim over the benches by what their rows need. The ci run of commit cb35401 gives each bench's ngspice CPU minutes, with every bench that places the clock path on the merged netlist. In the present configuration the whole-circuit benches that place the clock path (clock_skew, delay_line, top, power, oxide) simulate Magic's netlist again, which costs 1.5 to 1.7 times as much in clock_skew (151 against 84 CPU s a sample at tt without mismatch), 1.5 times in the delay sweep (1200 against 818 s at tt, 0 C) and about 1.3 times in top. The ci run of commit 64d794e, the README's run named "ci", measured the present configuration: 561 CPU minutes of ngspice in all (564 by `time`), about as much as the run that drew the clock path, so CI on a 2-core machine would not land within 120 minutes.
 
-| Bench | Share | ci run (merged netlist) | Present netlist, estimate | Attempts |
+| Bench | Share | ci run of cb35401 (merged netlist) | ci run of 64d794e (Magic's netlist) | Attempts |
 |---|---|---|---|---|
-| clock_skew | 60 | 96.8 | about 150 | coincident pairs (4.2 to 2.0 CPU min a sample); comparator replicas (197 to 151 s); merged netlist (151 to 84 s, not kept for its mismatch); trtol 50 and trap left out for 0.17 ps and up to 3.5 ps of error |
-| delay_line | 30 | 82.4, longest 15.0 | about 110 | idle paths held and samplers dropped (13.2 to 7.5 to 9.4 CPU min); comparator replicas (15% less, strobe 1.8 ps later, not kept); merged netlist (1200 to 818 s, not kept); coarser grids moved the spans |
-| clockpath delay_line | 25 | see the README | same | clock path alone with kit-device loads (1154 to 1041 s); merged netlist; coarser grids moved the spans |
-| top | 25 | 66.9, longest 24.6 at fast | about 85 | 48 to 40 samples a channel; comparator replicas and trap (2573 to 1820 s at tt); merged netlist, not kept |
-| sfdr | 20 | 58.2, longest 21.0 at fast | same | companion comparator replica; trap (1390 to 1054 s at slow); KLU |
-| reset_align | 15 | 38.0, longest 13.2 | same | free-running dividers apart, six reloads, each case ended at its last read, trap (1425 to 789 s at tt) |
-| oxide, power, offset_trim, capture, comparator_noise, hold_skew | 25 | 31.0 with hold_skew | slightly more | |
+| clock_skew | 60 | 96.8 | 154.4, longest 3.2 | coincident pairs (4.2 to 2.0 CPU min a sample); comparator replicas (197 to 151 s); merged netlist (151 to 84 s, not kept for its mismatch); trtol 50 and trap left out for 0.17 ps and up to 3.5 ps of error |
+| delay_line | 30 | 82.4, longest 15.0 | 113.6, longest 19.8 at fast, 0 C | idle paths held and samplers dropped (13.2 to 7.5 to 9.4 CPU min); comparator replicas (15% less, strobe 1.8 ps later, not kept); merged netlist (1200 to 818 s, not kept); coarser grids moved the spans |
+| clockpath delay_line | 25 | 74.7, longest 12.9 | 68.9, longest 11.9 (merged netlist in both) | clock path alone with kit-device loads (1154 to 1041 s); merged netlist; coarser grids moved the spans |
+| top | 25 | 66.9, longest 24.6 at fast | 89.2, longest 32.6 at fast | 48 to 40 samples a channel; comparator replicas and trap (2573 to 1820 s at tt); merged netlist, not kept |
+| sfdr | 20 | 58.2, longest 21.0 at fast | 57.6, longest 20.6 at tt and fast | companion comparator replica; trap (1390 to 1054 s at slow); KLU |
+| reset_align | 15 | 38.0, longest 13.2 | 37.9, longest 12.9 | free-running dividers apart, six reloads, each case ended at its last read, trap (1425 to 789 s at tt) |
+| oxide, power, offset_trim, capture, comparator_noise, hold_skew | 25 | 31.0 with hold_skew | 36.6 with hold_skew | |
 
-Every run of top and sfdr takes about 20 to 25 CPU minutes, the delay sweep about 15 to 18 on Magic's netlist, so those runs stand at or above the 20-minute limit for one run. What is left is device evaluation on the extracted clock path with one mismatch draw a drawn device, and the time points that the rows need.
+In the ci run of 64d794e the runs of top take 25.5 to 32.6 CPU minutes, those of sfdr 16.3 to 20.6 and those of the delay sweep 18.3 to 19.8, so top and sfdr stand above the 20-minute limit for one run and the delay sweep just below it. What is left is device evaluation on the extracted clock path with one mismatch draw a drawn device, and the time points that the rows need.
