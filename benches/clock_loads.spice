@@ -66,6 +66,15 @@ xrlp latch_p clk vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1
 xrln latch_n clk vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1
 xeq int_p clk int_n vdd sg13_lv_pmos w=3u l=0.13u ng=1 m=1
 
+* Replicate the clk inputs of the comparator's unit-stop delay, XMDN1 and XMDP1 loaded by
+* XMDN2 and XMDP2, and XMSN1 and XMSP1 of its NAND
+xdn1 delay1 clk vss vss sg13_lv_nmos w=0.3u l=0.14u ng=1 m=1
+xdp1 delay1 clk vdd vdd sg13_lv_pmos w=0.6u l=0.14u ng=1 m=1
+xdn2 delay2 delay1 vss vss sg13_lv_nmos w=0.3u l=0.14u ng=1 m=1
+xdp2 delay2 delay1 vdd vdd sg13_lv_pmos w=0.6u l=0.14u ng=1 m=1
+xsn1 stop_b clk vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
+xsp1 stop_b clk vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+
 * Replicate the clock_buffer's first stage XM1, XM2, loaded by its second stage XM3, XM4
 xbp1 mid clk vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 m=1
 xbn1 mid clk vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1

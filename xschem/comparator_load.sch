@@ -74,15 +74,45 @@ N 1040 -170 1040 -150 {}
 N 1040 -150 1060 -150 {}
 N 1060 -150 1060 -300 {}
 N 1000 -200 1000 -120 {}
-N 440 -120 1000 -120 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1120 -200 0 0 {name=MDP1 l=0.14u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {delay chain input} 1110 -270 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1140 -200 2 1 {name=l10 lab=vdd}
+N 1140 -230 1140 -300 {}
+N 1140 -170 1140 -150 {}
+N 1140 -150 1160 -150 {}
+N 1160 -150 1160 -300 {}
+N 1100 -200 1100 -120 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1220 -200 0 0 {name=MSP1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {stop nand input} 1210 -270 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1240 -200 2 1 {name=l11 lab=vdd}
+N 1240 -230 1240 -300 {}
+N 1240 -170 1240 -150 {}
+N 1240 -150 1260 -150 {}
+N 1260 -150 1260 -300 {}
+N 1200 -200 1200 -120 {}
+N 440 -120 1200 -120 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 200 0 0 {name=MTAIL l=0.13u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {tail switch} 570 150 0 0 0.15 0.15 {}
 C {lab_pin.sym} 540 200 2 1 {name=l9 lab=vss}
-N 440 120 500 120 {}
+N 440 120 900 120 {}
 N 500 120 500 200 {}
 N 540 230 540 300 {}
 N 540 170 560 170 {}
 N 560 170 560 300 {}
-T {clock-pin devices of the comparator, each terminal at the rail it sits at in reset} 400 240 0 0 0.2 0.2 {}
-N -300 -300 1060 -300 {}
-N -300 300 560 300 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 200 0 0 {name=MDN1 l=0.14u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {delay chain input} 770 150 0 0 0.15 0.15 {}
+C {lab_pin.sym} 740 200 2 1 {name=l12 lab=vss}
+N 700 120 700 200 {}
+N 740 230 740 300 {}
+N 740 170 760 170 {}
+N 760 170 760 300 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 920 200 0 0 {name=MSN1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {stop nand input} 970 150 0 0 0.15 0.15 {}
+C {lab_pin.sym} 940 200 2 1 {name=l13 lab=vss}
+N 900 120 900 200 {}
+N 940 230 940 300 {}
+N 940 170 960 170 {}
+N 960 170 960 300 {}
+T {clock-pin devices of the comparator, drain and source on one rail so no current flows} 400 320 0 0 0.2 0.2 {}
+N -300 -300 1260 -300 {}
+N -300 300 960 300 {}

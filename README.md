@@ -86,7 +86,7 @@ The clock_skew bench gave these channel-to-reference skews over its 20 samples, 
 | slow | -0.67 ps, 2.21 ps | -0.02 ps, 1.72 ps | -4.20 to 3.27 ps | 316 to 324 ps |
 | fast | -0.40 ps, 1.44 ps | 0.22 ps, 0.98 ps | -3.66 to 1.97 ps | 165 to 169 ps |
 
-The first frame after reset is left out of every fit. The crossed corners ran once outside CI and are recorded in doc/design_notes.md. There the comparator's trim range at ss, 1.32 V, 0 C misses and stands in signoff/pending, and sfdr at ss, 1.08 V, 0 C with bcs passives reads 61.8 dB.
+The first frame after reset is left out of every fit. The crossed corners ran once outside CI and are recorded in doc/design_notes.md. The comparator's trim range, which missed there at ss, 1.32 V, 0 C, is mended and kept as three project rows at 1.32 V and 0 C, and sfdr at ss, 1.08 V, 0 C with bcs passives reads 61.8 dB (with the comparator before that change).
 
 The stretch rows gate nothing and are not measured yet. Not run at all: the model, logic and flow rows, which have no bench yet.
 

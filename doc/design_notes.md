@@ -81,15 +81,47 @@ The path from the spine to the switch takes 215.2 to 219.7 ps over the samples, 
 
 **A comparator still evaluating at the read ruins the held value.** With the strobe high until the hold ends, SFDR of a single channel fell to 33.7 dB and its gain to 0.86 (scratch bench of the track-and-hold). A strobe that returns low 600 ps after the hold edge gave 84.5 dB. The switch driver's strobe is therefore NOR(track, input delayed two stages), which resets the comparator about 0.3 ns before the track opens again.
 
-**The trim step spread 2.7 times between slow and fast against 1.6 allowed.** The input pair ran in strong inversion, because the tail switch collapses and the overdrive is Vcm minus Vth (about 0.13 V at ss, 0 C and 0.33 V at ff, 105 C), and a MOS trim unit's capacitance step grows 1.7 to 3 times from slow to fast by itself, whichever way it is connected. A current-limited tail, weaker or stronger pairs and longer units did not help, because the offset forms at different integration-node voltages (74% below 0.7 V at slow, 67% above it at fast). The unit is now an always-on 0.15u PMOS and a 0.15u NMOS switch from the integration node to a unit node, which puts the switched capacitance low in the swing, where the fast corner integrates least. The span ratio between fast and slow is about 1.1, and the trim rows pass at every corner (offset_trim bench).
+**The trim step spread 2.7 times between slow and fast against 1.6 allowed.** The input pair ran in strong inversion, because the tail switch collapses and the overdrive is Vcm minus Vth (about 0.13 V at ss, 0 C and 0.33 V at ff, 105 C), and a MOS trim unit's capacitance step grows 1.7 to 3 times from slow to fast by itself, whichever way it is connected. A current-limited tail, weaker or stronger pairs and longer units did not help, because the offset forms at different integration-node voltages (74% below 0.7 V at slow, 67% above it at fast). The unit became an always-on 0.15u PMOS and a 0.15u NMOS switch from the integration node to a unit node, which puts the switched capacitance low in the swing, where the fast corner integrates least. The span ratio between fast and slow is about 1.1, and the trim rows pass at every corner (offset_trim bench).
 
-**A switched floating junction looked flat only at the operating point.** The operating point charged the floating node near the supply, while after a real decision and reset it starts at vdd minus Vth, where the span fell to 1 to 2 mV and the steps turned non-monotonic. The always-on PMOS gives the unit node a reset path.
+**A switched floating junction looked flat only at the operating point.** The operating point charged the floating node near the supply, while after a real decision and reset it starts at vdd minus Vth, where the span fell to 1 to 2 mV and the steps turned non-monotonic. The follower PMOS, on through every reset, gives the unit node a reset path.
 
 **The 63 to 64 step went negative.** Trim enable lines driven by equal drivers bounced with the larger weights. Each weight now has drivers in proportion to it.
 
 **The reset was incomplete at slow.** The pair conducted during reset, so after 1.3 ns the integration nodes reached only 1.00 V of 1.08 V and carried 20 mV of the previous decision. A bench that starts from the operating point hid it. A 1u PMOS now precharges the tail during reset, which holds the pair off, and the integration-node reset PMOS grew to 2u. The same device gives the hold node the same comparator charge before the strobe and after the reset, so the kickback does not stay on the held value.
 
 **The offset search scattered at slow.** Decisions near threshold were still unresolved when q was read. The bench now reads q after the 1.2 ns strobe has ended, and sets the latch with .ic, because a .nodeset left it at its metastable 0.55 V.
+
+**The trim range fell to 8.8 mV at ss, 1.32 V, 0 C.** The followers held the disabled units on the integration node down to |Vthp| and let them go there. At a slow process most of the offset forms low in the swing, which is what gave the slow corner its range, but a higher supply starts the integration higher and the offset forms higher, so less of it falls below |Vthp|. At ss, 0 C the range fell from 12.95 mV at 1.08 V to 8.96 mV at 1.32 V, while at ff, 105 C it fell only from 16.6 to 14.8 mV (crossed corners below). Larger units do not close it, because the largest step, 0.272 mV at ff, 1.08 V, 105 C, passes 0.3 mV before the smallest range reaches 12 mV, and the bank is most of the integration node's capacitance, so wider units raise the range only a little (with a stop after 14 inverters, 0.17u units gave 11.54 mV at tt where 0.15u units gave 11.37 mV). The followers' gates now take unit_stop, which rises ten inverters, a NAND and a driver after the strobe rises, so a disabled unit lets go at a time, or at |Vthp| if the node gets there first. An inverter chain speeds up with the supply while an integration at a fixed input common mode does not, so the time stop gains range at a high supply where the voltage stop lost it. The NAND takes clk directly, so unit_stop falls two gates after the strobe and the units reset with the integration nodes, not late in the reset near the sub-ADC's read. The switches are 0.155u long, which sets the unit step. Every condition below holds the rows (offset_trim bench, `signoff sim` of himtrim.toml with `--at vdd=1.32 --at temp=0` for the 1.32 V, 0 C runs and of benches/crossed.toml for the crossings).
+
+| Condition | Span below | Span above | Largest step |
+|---|---|---|---|
+| tt | 13.90 mV | 13.68 mV | 0.232 mV |
+| slow | 13.85 mV | 13.69 mV | 0.240 mV |
+| fast | 17.25 mV | 16.98 mV | 0.280 mV |
+| tt, 1.32 V, 0 C | 13.04 mV | 12.83 mV | 0.218 mV |
+| ss, 1.32 V, 0 C, wcs | 13.77 mV | 13.53 mV | 0.255 mV |
+| ff, 1.32 V, 0 C, bcs | 14.22 mV | 14.00 mV | 0.235 mV |
+| ss, 1.08 V, 0 C, bcs | 13.66 mV | 13.54 mV | 0.238 mV |
+| ff, 1.08 V, 105 C | 17.38 mV | 17.10 mV | 0.282 mV |
+| ff, 1.32 V, 105 C, wcs | 17.49 mV | 17.21 mV | 0.284 mV |
+| ss, 1.32 V, 0 C | 14.29 mV | 14.03 mV | 0.268 mV |
+
+The ways tried before are below, each a scratch copy of the comparator netlist run through the same bench (the smaller span and the largest step at ss, 1.32 V, 0 C and at ff, 1.08 V, 105 C). A stop that only follows the voltage cannot track the supply, and a stop that only follows time overshoots at ss, 1.32 V, 0 C unless its delay is long, where the range at tt, 1.32 V, 0 C falls below 12 mV. The switch length then moves every range together.
+
+| Stop of the disabled unit | ss, 1.32 V, 0 C | ff, 1.08 V, 105 C |
+|---|---|---|
+| Follower gate at vss (before) | 8.82, 0.156 mV | 16.34, 0.272 mV |
+| Follower gate at clk, so a unit follows only while enabled | 41.11, 0.828 mV | 61.05, 1.032 mV |
+| Follower 0.3u long | 7.17, 0.128 mV | 18.53, 0.310 mV |
+| Bank on the latch nodes, follower gate at clk | 6.85, 0.174 mV, 2.1 mV offset at mid-code | 17.86, 0.314 mV |
+| Follower gate from an inverter on its own integration node | 5.69, 0.101 mV | 11.48, 0.192 mV |
+| Follower gate from 2, 4, 8 or 16 inverters after clk (smaller span only) | 28.47, 25.91, 20.59, 9.69 mV | 20.32, 15.75, 12.82, 13.08 mV |
+| Transmission-gate switch, 12 inverters | 25.84, 0.450 mV | 22.11, 0.360 mV |
+| NAND release, 12 inverters, 0.15u switch | 12.06, 0.230 mV (11.83 mV at tt, 1.32 V, 0 C) | 16.27, 0.268 mV |
+| NAND release, 10 inverters, 0.15u switch | 14.99, 0.290 mV | 16.27, 0.271 mV |
+| NAND release, 10 inverters 0.14u long, 0.15u switch | 13.76, 0.261 mV (12.40 mV at tt, 1.32 V, 0 C) | 16.27, 0.270 mV |
+
+The chain draws power at the strobe rate, because unit_stop drives 256 follower gates, and the clk pin now carries the chain's first inverter and one NAND input. The comparator_load replica and the clock path's strobe_load carry the same four devices.
 
 ## Phase generator and capture
 
@@ -226,12 +258,12 @@ Each block's shortest bench ran once outside CI at the crossings of the process,
 
 | Bench, figure | ss, 1.08 V, 0 C, bcs | ff, 1.08 V, 105 C | ff, 1.32 V, 105 C, wcs | ss, 1.32 V, 0 C |
 |---|---|---|---|---|
-| offset_trim, span below and above mid-code, largest step | 12.95, 12.76, 0.227 mV | 16.60, 16.34, 0.272 mV | 14.82, 14.58, 0.244 mV | 8.96, 8.82, 0.156 mV |
+| offset_trim, span below and above mid-code, largest step | 13.66, 13.54, 0.238 mV | 17.38, 17.10, 0.282 mV | 17.49, 17.21, 0.284 mV | 14.29, 14.03, 0.268 mV |
 | delay_line, span below and above mid-code, largest step | 14.03, 12.93, 0.479 ps | 14.17, 12.92, 0.498 ps | 11.07, 9.34, 0.410 ps | 11.12, 9.93, 0.388 ps |
 | sfdr | 35.6 dB (61.8 dB with the present strobe) | 65.6 dB | 80.1 dB | 77.9 dB |
 | capture, wrong bits and phase errors | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
 
-**The trim range falls to 8.9 mV at ss, 1.32 V, 0 C.** The three locked corners give 13.1 mV or more. The trim units sit low in the integration nodes' swing, and how the higher supply at a slow process moves that part of the swing has not been looked at. This is not fixed and stands in signoff/pending as crossed_trim_span.
+**The earlier trim bank missed the range at ss, 1.32 V, 0 C.** The bank whose units stopped at |Vthp| gave 12.95, 12.76 and 0.227 mV, 16.60, 16.34 and 0.272 mV, 14.82, 14.58 and 0.244 mV, and 8.96, 8.82 and 0.156 mV at the four crossings in the order of the table, while the three locked corners gave 13.1 mV or more. The offset_trim row above is the comparator whose units stop at a time (see the comparator). The case is kept as three project rows, trim_span_below_cold_high_supply, trim_span_above_cold_high_supply and trim_step_cold_high_supply, which run offset_trim at 1.32 V and 0 C at every corner. The delay_line, sfdr and capture rows of the table are from the earlier comparator and were not rerun with it.
 
 **SFDR fell to 35.6 dB at ss, 1.08 V, 0 C with bcs passives.** The gain dropped to 0.910 and the error followed the signal up to 7.3 mV. That run used the strobe that lasted until the next rising edge, whose late comparator reset also brought the slow corner down to 36.9 dB. With the strobe ending on the spine edge and the held common mode lifted (see the direct sampling path), the same crossing gives 61.8 dB (sfdr bench with benches/crossed.toml), so the late reset was the cause.
 
