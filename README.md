@@ -48,32 +48,35 @@ Every figure is from the run named beside it. A row not met stands in signoff/pe
 
 The clock path is drawn (layout/clock_path.tcl) and passes the kit's DRC and LVS. Every bench that places the clock path simulates its extracted netlist, so the delay, skew and power rows are judged on it: Magic's extraction in the whole-circuit configuration, and in the clock path's own configuration the same netlist with the copies of each schematic device merged (without mismatch the delay sweep at tt, 0 C reads the same on both to every printed digit and the skew bench at tt within 0.003 ps, see the design notes). The single-channel sfdr harness places the clock path's leaf cells on their own and keeps their schematics with estimated wire loads. The track-and-holds, comparators and phase generator are schematics.
 
-The run named "ci" is one whole run of `.ci/run` in a fresh clone beside a copy of shared, with an empty HOME, on 2026-12-21 from 14:35 UTC at commit 64d794e, with no other simulation started beside it. It took 83 minutes on 8 cores and ended with exit status 0: the himtrim configuration `SIGNOFF OPEN` (19 of its 32 rows met, every other row in signoff/pending) and the clock path's own configuration `SIGNOFF PASS`. The himtrim configuration simulates Magic's netlist in every bench that places the clock path, every drawn device with its own mismatch draw. An earlier whole run, at commit cb35401, simulated the merged netlist (design notes, "The merged netlist overstated the skew spread"). Against that run, the top bench's rows moved (function_typical from 0.157 to 0.167 mV, function_corners from 1.418 to 1.502 mV, class_spread from 0.347 to 0.352 ps), the skew row and the table of skews below read the same, to every digit printed, as a clock_skew run on Magic's netlist made at 03:09 UTC the same day, and every other figure in the table below is the same to its printed digits.
+The run named "ci" is one whole run of `.ci/run` in a fresh clone beside a copy of shared, with an empty HOME, on 2026-12-21 from 20:01 UTC at commit 1862db6. It took 89 minutes on 8 cores and ended with exit status 0: the himtrim configuration `SIGNOFF OPEN` (22 of its 35 rows met, every other row in signoff/pending) and the clock path's own configuration `SIGNOFF PASS`. Beside it ran three scratch simulations of the sfdr deck at slow, one at a time on one core, until 21:05 UTC (design notes, "The time stop cost 5.6 dB of SFDR at slow"). The himtrim configuration simulates Magic's netlist in every bench that places the clock path, every drawn device with its own mismatch draw. Against the ci run of 64d794e, whose comparators stopped their trim units at a voltage (design notes, "The trim range fell to 8.8 mV at ss, 1.32 V, 0 C"), the trim, sfdr, top, power, oxide, strobe_interval and comparator noise figures moved and three trim rows at 1.32 V and 0 C were added. The delay rows read the same to their printed digits, and the extremes of the skew table below move by up to 0.12 ps, because the dummies' comparator replicas carry four more clock-pin devices.
 
 | Row | Limit | Worst figure | At | Run, netlist | State |
 |---|---|---|---|---|---|
-| function_typical | at most 5 mV | 0.167 mV | tt | ci, top, extracted | met |
-| function_corners | at most 5 mV | 1.502 mV (0.167 tt, 0.083 fast) | slow | ci, top, extracted | met |
-| sfdr | at least 52 dB | 61.0 dB (78.1 fast) | slow | ci, sfdr, schematic | met |
+| function_typical | at most 5 mV | 0.179 mV | tt | ci, top, extracted | met |
+| function_corners | at most 5 mV | 1.359 mV (0.179 tt, 0.092 fast) | slow | ci, top, extracted | met |
+| sfdr | at least 52 dB | 55.4 dB (78.7 fast) | slow | ci, sfdr, schematic | met |
 | delay_span_below | at least 8 ps | 9.062 ps | fast, 0 C | ci, delay_line, extracted | met |
 | delay_span_above | at least 8 ps | 6.764 ps (14.76 ps at most) | fast, 0 C | ci, delay_line, extracted | unmet |
 | delay_step | at most 0.6 ps | 0.566 ps | slow, 105 C | ci, delay_line, extracted | met |
 | delay_monotonic | at least 0 ps | 0.204 ps | fast, 0 C | ci, delay_line, extracted | met |
-| skew_before_calibration | within 6 ps | -4.20 ps, all 120 values within | slow | ci, clock_skew, extracted | met |
-| trim_span_below | at least 12 mV | 13.26 mV | slow | ci, offset_trim, schematic | met |
-| trim_span_above | at least 12 mV | 13.06 mV | slow | ci, offset_trim, schematic | met |
-| trim_step | at most 0.3 mV | 0.239 mV | fast | ci, offset_trim, schematic | met |
-| power | at most 3.5 mW | 4.33 mW | tt | ci, power, extracted | unmet |
-| strobe_interval (R1) | at least 50 ps | 144.0 ps | fast, 0 C | ci, delay_line, extracted | met |
+| skew_before_calibration | within 6 ps | -4.18 ps, all 120 values within | slow | ci, clock_skew, extracted | met |
+| trim_span_below | at least 12 mV | 13.85 mV | slow | ci, offset_trim, schematic | met |
+| trim_span_above | at least 12 mV | 13.68 mV | tt | ci, offset_trim, schematic | met |
+| trim_step | at most 0.3 mV | 0.280 mV | fast | ci, offset_trim, schematic | met |
+| power | at most 3.5 mW | 4.51 mW | tt | ci, power, extracted | unmet |
+| strobe_interval (R1) | at least 50 ps | 146.0 ps | fast, 0 C | ci, delay_line, extracted | met |
 | capture_errors (R2) | 0 bits | 0 | every corner | ci, top, extracted | met |
 | reset_alignment (R3) | 0 of 48 cases | 0 | every corner | ci, reset_align, schematic | met |
 | divider_startup | 0 of 32 start states | 0 | every corner | ci, reset_align, schematic | met |
-| class_spread (R14) | at most 0.5 ps | 0.352 ps (0.068 fast, 0.069 tt) | slow | ci, top, extracted | met |
-| comparator_noise_typical (R5) | at most 160 uV | 123 uV (estimate from .noise) | tt | ci, comparator_noise, schematic | met |
-| comparator_noise_fast (R5) | at most 180 uV | 169 uV (estimate from .noise) | fast | ci, comparator_noise, schematic | met |
+| class_spread (R14) | at most 0.5 ps | 0.130 ps (0.028 at best) | slow | ci, top, extracted | met |
+| comparator_noise_typical (R5) | at most 160 uV | 124 uV (estimate from .noise) | tt | ci, comparator_noise, schematic | met |
+| comparator_noise_fast (R5) | at most 180 uV | 173 uV (estimate from .noise) | fast | ci, comparator_noise, schematic | met |
+| trim_span_below_cold_high_supply | at least 12 mV | 13.04 mV (at 1.32 V, 0 C) | tt | ci, offset_trim, schematic | met |
+| trim_span_above_cold_high_supply | at least 12 mV | 12.83 mV (at 1.32 V, 0 C) | tt | ci, offset_trim, schematic | met |
+| trim_step_cold_high_supply | at most 0.3 mV | 0.255 mV (at 1.32 V, 0 C) | slow | ci, offset_trim, schematic | met |
 | capture_function | 0 of 240 bits | 0 | every corner | ci, capture, schematic | met |
 | phase_function | 0 periods | 0 | every corner | ci, capture, schematic | met |
-| oxide_stress (R18) | at most 1.32 V | 1.491 V (1.282 slow) | fast | ci, oxide, extracted | unmet |
+| oxide_stress (R18) | at most 1.32 V | 1.530 V (1.394 tt, 1.282 slow) | fast | ci, oxide, extracted | unmet |
 | residual_skew, image, model_agreement, logic and flow rows | | not built | | | pending |
 
 The drawn clock path's own configuration, signoff/clockpath.toml, ends `SIGNOFF PASS` in the ci run: DRC (the kit's KLayout deck), LVS (769 devices and 30 ports of the clock path), extraction (1263 fF of wiring), both rows and the planted fault. Its benches place only the clock path, with kit-device clock buffers and kit-device replicas of the track-and-hold, comparator and sub-ADC clock-buffer inputs on its pins, and simulate the merged netlist. Its delay_step row reads 0.566 ps at slow, 105 C (0.361 ps at best), and its own hold_skew row, the systematic hold-edge skew of each channel path against the reference path read at the track pins without mismatch, 0.017 ps at slow (0.008 ps at fast), at most 1.0 ps. The planted fault, channel 1's track wire drawn with a 100 um detour on metal 1, fails hold_skew at every corner (1.52 to 2.68 ps in signoff sim runs recorded in the design notes).
@@ -82,9 +85,9 @@ The clock_skew bench gave these channel-to-reference skews over its 20 samples, 
 
 | Corner | Channel 0 mean, sigma | Channel 1 mean, sigma | Range | Spine to switch |
 |---|---|---|---|---|
-| tt | -0.50 ps, 1.72 ps | 0.19 ps, 1.24 ps | -3.94 to 2.59 ps | 209 to 213 ps |
-| slow | -0.67 ps, 2.21 ps | -0.02 ps, 1.72 ps | -4.20 to 3.27 ps | 316 to 324 ps |
-| fast | -0.40 ps, 1.44 ps | 0.22 ps, 0.98 ps | -3.66 to 1.97 ps | 165 to 169 ps |
+| tt | -0.50 ps, 1.73 ps | 0.18 ps, 1.23 ps | -3.95 to 2.56 ps | 209 to 213 ps |
+| slow | -0.67 ps, 2.22 ps | -0.03 ps, 1.73 ps | -4.18 to 3.39 ps | 316 to 323 ps |
+| fast | -0.40 ps, 1.45 ps | 0.21 ps, 1.00 ps | -3.68 to 1.97 ps | 165 to 169 ps |
 
 The first frame after reset is left out of every fit. The crossed corners ran once outside CI and are recorded in doc/design_notes.md. The comparator's trim range, which missed there at ss, 1.32 V, 0 C, is mended and kept as three project rows at 1.32 V and 0 C, and sfdr at ss, 1.08 V, 0 C with bcs passives reads 61.8 dB (with the comparator before that change).
 
@@ -92,24 +95,24 @@ The stretch rows gate nothing and are not measured yet. Not run at all: the mode
 
 ### CPU time
 
-Each run uses one core. The table gives each bench's ngspice CPU minutes in the ci run, added up from what each run printed (benches/cpu_time.sh reads them from /proc, because ngspice's own rusage times are wall-clock here), while the eight sign-off workers shared eight cores. The runs add up to 561 CPU minutes, and `time` gave 564 CPU minutes (user and system) and 83 minutes for the whole `.ci/run`, against 542 and 88 in the run that drew the clock path and 454 in the run of cb35401 on the merged netlist. That is far over the 200 of the budget and the 300 of the cap, and CI would not land within 120 minutes on a machine with 2 cores. Five runs take over 20 CPU minutes: top at fast (32.6), tt (31.1) and slow (25.5), and sfdr at tt and fast (20.6 each); the delay sweep's runs take 18.3 to 19.8. The design notes (Bench cost) give each bench's profile, share and attempts, and ci_cpu_minutes stands in signoff/pending.
+Each run uses one core. The table gives each bench's ngspice CPU minutes in the ci run, added up from what each run printed (benches/cpu_time.sh reads them from /proc, because ngspice's own rusage times are wall-clock here), while the eight sign-off workers shared eight cores, for part of the run with one scratch simulation beside them. The runs add up to 572 CPU minutes, and `time` gave 575 CPU minutes (user and system) and 89 minutes for the whole `.ci/run`, against 564 and 83 in the ci run of 64d794e, which had three offset_trim runs fewer. That is far over the 200 of the budget and the 300 of the cap, and CI would not land within 120 minutes on a machine with 2 cores. Five runs take over 20 CPU minutes: top at fast (34.2), tt (32.5) and slow (26.8), and sfdr at fast (22.8) and tt (20.7); the delay sweep's runs take 16.5 to 18.6. The design notes (Bench cost) give each bench's profile, share and attempts, and ci_cpu_minutes stands in signoff/pending.
 
 | Bench | Runs | CPU minutes | Longest run | Netlist in the ci run |
 |---|---|---|---|---|
-| clock_skew | 60 | 154.4 | 3.2 | Magic's |
-| delay_line | 6 | 113.6 | 19.8 | Magic's |
-| top | 3 | 89.2 | 32.6 | Magic's |
-| sfdr | 3 | 57.6 | 20.6 | schematic leaves |
-| reset_align | 3 | 37.9 | 12.9 | no clock path |
-| oxide | 3 | 11.7 | 4.0 | Magic's |
-| offset_trim | 3 | 10.6 | 3.8 | no clock path |
-| power | 1 | 7.7 | 7.7 | Magic's |
-| capture | 3 | 3.8 | 1.3 | no clock path |
-| comparator_noise | 2 | 0.1 | 0.0 | no clock path |
-| clockpath: delay_line | 6 | 68.9 | 11.9 | merged |
-| clockpath: hold_skew | 3 | 2.7 | 1.0 | merged |
-| clockpath: track_detour fault (hold_skew) | 3 | 2.4 | 0.8 | merged, patched |
-| all | 99 | 560.6 | | |
+| clock_skew | 60 | 133.8 | 2.8 | Magic's |
+| delay_line | 6 | 104.7 | 18.6 | Magic's |
+| top | 3 | 93.5 | 34.2 | Magic's |
+| sfdr | 3 | 60.6 | 22.8 | schematic leaves |
+| reset_align | 3 | 39.3 | 13.4 | no clock path |
+| offset_trim | 6 | 31.5 | 6.1 | no clock path |
+| oxide | 3 | 12.7 | 4.6 | Magic's |
+| power | 1 | 8.1 | 8.1 | Magic's |
+| capture | 3 | 3.7 | 1.3 | no clock path |
+| comparator_noise | 2 | 0.1 | 0.1 | no clock path |
+| clockpath: delay_line | 6 | 77.9 | 13.3 | merged |
+| clockpath: hold_skew | 3 | 2.9 | 1.0 | merged |
+| clockpath: track_detour fault (hold_skew) | 3 | 2.7 | 0.9 | merged, patched |
+| all | 102 | 571.5 | | |
 
 ## Use
 

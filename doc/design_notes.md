@@ -123,6 +123,8 @@ The ways tried before are below, each a scratch copy of the comparator netlist r
 
 The chain draws power at the strobe rate, because unit_stop drives 256 follower gates, and the clk pin now carries the chain's first inverter and one NAND input. The comparator_load replica and the clock path's strobe_load carry the same four devices.
 
+**The time stop cost 5.6 dB of SFDR at slow and 0.18 mW.** The sfdr bench at slow fell from 61.0 dB to 55.4 dB (ci runs of 64d794e and 1862db6), still above 52 dB, with the third harmonic at -55.4 dBc. A disabled unit keeps the integration node's level at its stop, and that level follows the input, so the units draw a signal-dependent charge when the reset recharges them, and at slow the integration nodes have not fully recovered when the sub-ADC reads the held value. With the follower gates back at vss and everything else unchanged the bench gave 59.6 dB, and with unit_stop also falling as soon as the latch has decided (a NOR of set and reset as a third NAND input), so that the units follow the integration node down to |Vthp| again after the decision, it gave 60.6 dB (scratch runs of the sfdr deck at slow, beside the ci run). That release has not been run through the trim rows and is not in the circuit. The power bench reads 4.51 mW at tt against 4.33 mW before, because unit_stop and the chain toggle at each comparator's strobe rate. The oxide bench at fast finds unit_stop 0.215 V below ground while the integration nodes fall, because the 256 follower overlaps couple their fall onto it faster than the 1u driver holds it, which puts 1.530 V across the driver's gate oxide (ci run of 1862db6). The oxide_stress row was already unmet at 1.491 V, and this is not fixed.
+
 ## Phase generator and capture
 
 **ph1 came 375 ps after the edge.** qb was an inverter on a 25 fF net. A second flop now gives qb, so ph0 and ph1 have the same delay, with larger flops and a 1.2u/2.4u output inverter. The phase delay at slow is still 270 ps.
@@ -427,16 +429,16 @@ Device evaluation takes 87 to 93% of every run's analysis time, and the matrix f
 
 **Trap at reltol=1e-4 moves every instant alike.** Over the first 30 ns of the top bench at tt, the held values at 1e-4 differ from a run at 1e-5 (both trap) by up to 0.54 mV. A shift of every sampler's instant by the same 0.61 ps, with offsets of 0.05 mV or less, accounts for all but 0.18 mV of it (0.08 mV rms), and the fits of the top bench take such a shift out as delay, while the skews between samplers do not see it. The raw difference is therefore above the 0.3 mV aim for a held value, and the part that reaches a figure is below it. The slow corner was not run this way.
 
-**The budget is not met.** The shares below split the 200 CPU-minute aim over the benches by what their rows need. The ci run of commit cb35401 gives each bench's ngspice CPU minutes, with every bench that places the clock path on the merged netlist. In the present configuration the whole-circuit benches that place the clock path (clock_skew, delay_line, top, power, oxide) simulate Magic's netlist again, which costs 1.5 to 1.7 times as much in clock_skew (151 against 84 CPU s a sample at tt without mismatch), 1.5 times in the delay sweep (1200 against 818 s at tt, 0 C) and about 1.3 times in top. The ci run of commit 64d794e, the README's run named "ci", measured the present configuration: 561 CPU minutes of ngspice in all (564 by `time`), about as much as the run that drew the clock path, so CI on a 2-core machine would not land within 120 minutes.
+**The budget is not met.** The shares below split the 200 CPU-minute aim over the benches by what their rows need. The ci run of commit cb35401 gives each bench's ngspice CPU minutes, with every bench that places the clock path on the merged netlist. In the present configuration the whole-circuit benches that place the clock path (clock_skew, delay_line, top, power, oxide) simulate Magic's netlist again, which costs 1.5 to 1.7 times as much in clock_skew (151 against 84 CPU s a sample at tt without mismatch), 1.5 times in the delay sweep (1200 against 818 s at tt, 0 C) and about 1.3 times in top. The ci run of commit 64d794e measured that configuration at 561 CPU minutes of ngspice in all (564 by `time`), about as much as the run that drew the clock path. The ci run of commit 1862db6, the README's run named "ci", measured 572 (575 by `time`) with three more offset_trim runs and the comparators' timed trim stop, and for part of it one scratch simulation ran beside it. CI on a 2-core machine would not land within 120 minutes.
 
-| Bench | Share | ci run of cb35401 (merged netlist) | ci run of 64d794e (Magic's netlist) | Attempts |
-|---|---|---|---|---|
-| clock_skew | 60 | 96.8 | 154.4, longest 3.2 | coincident pairs (4.2 to 2.0 CPU min a sample); comparator replicas (197 to 151 s); merged netlist (151 to 84 s, not kept for its mismatch); trtol 50 and trap left out for 0.17 ps and up to 3.5 ps of error |
-| delay_line | 30 | 82.4, longest 15.0 | 113.6, longest 19.8 at fast, 0 C | idle paths held and samplers dropped (13.2 to 7.5 to 9.4 CPU min); comparator replicas (15% less, strobe 1.8 ps later, not kept); merged netlist (1200 to 818 s, not kept); coarser grids moved the spans |
-| clockpath delay_line | 25 | 74.7, longest 12.9 | 68.9, longest 11.9 (merged netlist in both) | clock path alone with kit-device loads (1154 to 1041 s); merged netlist; coarser grids moved the spans |
-| top | 25 | 66.9, longest 24.6 at fast | 89.2, longest 32.6 at fast | 48 to 40 samples a channel; comparator replicas and trap (2573 to 1820 s at tt); merged netlist, not kept |
-| sfdr | 20 | 58.2, longest 21.0 at fast | 57.6, longest 20.6 at tt and fast | companion comparator replica; trap (1390 to 1054 s at slow); KLU |
-| reset_align | 15 | 38.0, longest 13.2 | 37.9, longest 12.9 | free-running dividers apart, six reloads, each case ended at its last read, trap (1425 to 789 s at tt) |
-| oxide, power, offset_trim, capture, comparator_noise, hold_skew | 25 | 31.0 with hold_skew | 36.6 with hold_skew | |
+| Bench | Share | ci run of cb35401 (merged netlist) | ci run of 64d794e (Magic's netlist) | ci run of 1862db6 | Attempts |
+|---|---|---|---|---|---|
+| clock_skew | 60 | 96.8 | 154.4, longest 3.2 | 133.8, longest 2.8 | coincident pairs (4.2 to 2.0 CPU min a sample); comparator replicas (197 to 151 s); merged netlist (151 to 84 s, not kept for its mismatch); trtol 50 and trap left out for 0.17 ps and up to 3.5 ps of error |
+| delay_line | 30 | 82.4, longest 15.0 | 113.6, longest 19.8 at fast, 0 C | 104.7, longest 18.6 at tt, 0 C | idle paths held and samplers dropped (13.2 to 7.5 to 9.4 CPU min); comparator replicas (15% less, strobe 1.8 ps later, not kept); merged netlist (1200 to 818 s, not kept); coarser grids moved the spans |
+| clockpath delay_line | 25 | 74.7, longest 12.9 | 68.9, longest 11.9 (merged netlist in both) | 77.9, longest 13.3 | clock path alone with kit-device loads (1154 to 1041 s); merged netlist; coarser grids moved the spans |
+| top | 25 | 66.9, longest 24.6 at fast | 89.2, longest 32.6 at fast | 93.5, longest 34.2 at fast | 48 to 40 samples a channel; comparator replicas and trap (2573 to 1820 s at tt); merged netlist, not kept |
+| sfdr | 20 | 58.2, longest 21.0 at fast | 57.6, longest 20.6 at tt and fast | 60.6, longest 22.8 at fast | companion comparator replica; trap (1390 to 1054 s at slow); KLU |
+| reset_align | 15 | 38.0, longest 13.2 | 37.9, longest 12.9 | 39.3, longest 13.4 | free-running dividers apart, six reloads, each case ended at its last read, trap (1425 to 789 s at tt) |
+| oxide, power, offset_trim, capture, comparator_noise, hold_skew | 25 | 31.0 with hold_skew | 36.6 with hold_skew | 59.0 with hold_skew, six offset_trim runs | |
 
-In the ci run of 64d794e the runs of top take 25.5 to 32.6 CPU minutes, those of sfdr 16.3 to 20.6 and those of the delay sweep 18.3 to 19.8, so top and sfdr stand above the 20-minute limit for one run and the delay sweep just below it. What is left is device evaluation on the extracted clock path with one mismatch draw a drawn device, and the time points that the rows need.
+In the ci run of 1862db6 the runs of top take 26.8 to 34.2 CPU minutes, those of sfdr 17.1 to 22.8 and those of the delay sweep 16.5 to 18.6 (25.5 to 32.6, 16.3 to 20.6 and 18.3 to 19.8 in the ci run of 64d794e), so top and sfdr stand above the 20-minute limit for one run and the delay sweep just below it. What is left is device evaluation on the extracted clock path with one mismatch draw a drawn device, and the time points that the rows need.
