@@ -89,7 +89,7 @@ The clock_skew bench gave these channel-to-reference skews over its 20 samples, 
 | slow | -0.67 ps, 2.22 ps | -0.03 ps, 1.73 ps | -4.18 to 3.39 ps | 316 to 323 ps |
 | fast | -0.40 ps, 1.45 ps | 0.21 ps, 1.00 ps | -3.68 to 1.97 ps | 165 to 169 ps |
 
-The first frame after reset is left out of every fit. The crossed corners ran once outside CI and are recorded in doc/design_notes.md. The comparator's trim range, which missed there at ss, 1.32 V, 0 C, is mended and kept as three project rows at 1.32 V and 0 C, and sfdr at ss, 1.08 V, 0 C with bcs passives reads 61.8 dB (with the comparator before that change).
+The first frame after reset is left out of every fit. The crossed corners ran once outside CI and are recorded in doc/design_notes.md. The comparator's trim range, which missed there at ss, 1.32 V, 0 C, is mended and kept as three project rows at 1.32 V and 0 C, and sfdr at ss, 1.08 V, 0 C with bcs passives reads 54.3 dB, the lowest of the crossings.
 
 The stretch rows gate nothing and are not measured yet. Not run at all: the model, logic and flow rows, which have no bench yet.
 

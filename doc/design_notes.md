@@ -123,7 +123,7 @@ The ways tried before are below, each a scratch copy of the comparator netlist r
 
 The chain draws power at the strobe rate, because unit_stop drives 256 follower gates, and the clk pin now carries the chain's first inverter and one NAND input. The comparator_load replica and the clock path's strobe_load carry the same four devices.
 
-**The time stop cost 5.6 dB of SFDR at slow and 0.18 mW.** The sfdr bench at slow fell from 61.0 dB to 55.4 dB (ci runs of 64d794e and 1862db6), still above 52 dB, with the third harmonic at -55.4 dBc. A disabled unit keeps the integration node's level at its stop, and that level follows the input, so the units draw a signal-dependent charge when the reset recharges them, and at slow the integration nodes have not fully recovered when the sub-ADC reads the held value. With the follower gates back at vss and everything else unchanged the bench gave 59.6 dB, and with unit_stop also falling as soon as the latch has decided (a NOR of set and reset as a third NAND input), so that the units follow the integration node down to |Vthp| again after the decision, it gave 60.6 dB (scratch runs of the sfdr deck at slow, beside the ci run). That release has not been run through the trim rows and is not in the circuit. The power bench reads 4.51 mW at tt against 4.33 mW before, because unit_stop and the chain toggle at each comparator's strobe rate. The oxide bench at fast finds unit_stop 0.215 V below ground while the integration nodes fall, because the 256 follower overlaps couple their fall onto it faster than the 1u driver holds it, which puts 1.530 V across the driver's gate oxide (ci run of 1862db6). The oxide_stress row was already unmet at 1.491 V, and this is not fixed.
+**The time stop cost 5.6 dB of SFDR at slow and 0.18 mW.** The sfdr bench at slow fell from 61.0 dB to 55.4 dB (ci runs of 64d794e and 1862db6), still above 52 dB, with the third harmonic at -55.4 dBc, and at ss, 1.08 V, 0 C with bcs passives from 61.8 dB to 54.3 dB (crossed corners below). A disabled unit keeps the integration node's level at its stop, and that level follows the input, so the units draw a signal-dependent charge when the reset recharges them, and at slow the integration nodes have not fully recovered when the sub-ADC reads the held value. With the follower gates back at vss and everything else unchanged the bench gave 59.6 dB, and with unit_stop also falling as soon as the latch has decided (a NOR of set and reset as a third NAND input), so that the units follow the integration node down to |Vthp| again after the decision, it gave 60.6 dB (scratch runs of the sfdr deck at slow, beside the ci run). That release has not been run through the trim rows and is not in the circuit. The power bench reads 4.51 mW at tt against 4.33 mW before, because unit_stop and the chain toggle at each comparator's strobe rate. The oxide bench at fast finds unit_stop 0.215 V below ground while the integration nodes fall, because the 256 follower overlaps couple their fall onto it faster than the 1u driver holds it, which puts 1.530 V across the driver's gate oxide (ci run of 1862db6). The oxide_stress row was already unmet at 1.491 V, and this is not fixed.
 
 ## Phase generator and capture
 
@@ -261,15 +261,15 @@ Each block's shortest bench ran once outside CI at the crossings of the process,
 | Bench, figure | ss, 1.08 V, 0 C, bcs | ff, 1.08 V, 105 C | ff, 1.32 V, 105 C, wcs | ss, 1.32 V, 0 C |
 |---|---|---|---|---|
 | offset_trim, span below and above mid-code, largest step | 13.66, 13.54, 0.238 mV | 17.38, 17.10, 0.282 mV | 17.49, 17.21, 0.284 mV | 14.29, 14.03, 0.268 mV |
-| delay_line, span below and above mid-code, largest step | 14.03, 12.93, 0.479 ps | 14.17, 12.92, 0.498 ps | 11.07, 9.34, 0.410 ps | 11.12, 9.93, 0.388 ps |
-| sfdr | 35.6 dB (61.8 dB with the present strobe) | 65.6 dB | 80.1 dB | 77.9 dB |
+| delay_line, span below and above mid-code, largest step | 12.72, 11.89, 0.469 ps | 12.96, 11.77, 0.483 ps | 10.25, 9.07, 0.409 ps | 10.33, 9.55, 0.390 ps |
+| sfdr | 54.3 dB | 76.5 dB | 82.8 dB | 79.9 dB |
 | capture, wrong bits and phase errors | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
 
-**The earlier trim bank missed the range at ss, 1.32 V, 0 C.** The bank whose units stopped at |Vthp| gave 12.95, 12.76 and 0.227 mV, 16.60, 16.34 and 0.272 mV, 14.82, 14.58 and 0.244 mV, and 8.96, 8.82 and 0.156 mV at the four crossings in the order of the table, while the three locked corners gave 13.1 mV or more. The offset_trim row above is the comparator whose units stop at a time (see the comparator). The case is kept as three project rows, trim_span_below_cold_high_supply, trim_span_above_cold_high_supply and trim_step_cold_high_supply, which run offset_trim at 1.32 V and 0 C at every corner. The delay_line, sfdr and capture rows of the table are from the earlier comparator and were not rerun with it.
+**The earlier trim bank missed the range at ss, 1.32 V, 0 C.** The bank whose units stopped at |Vthp| gave 12.95, 12.76 and 0.227 mV, 16.60, 16.34 and 0.272 mV, 14.82, 14.58 and 0.244 mV, and 8.96, 8.82 and 0.156 mV at the four crossings in the order of the table, while the three locked corners gave 13.1 mV or more. The offset_trim row above is the comparator whose units stop at a time (see the comparator). The case is kept as three project rows, trim_span_below_cold_high_supply, trim_span_above_cold_high_supply and trim_step_cold_high_supply, which run offset_trim at 1.32 V and 0 C at every corner. The delay_line and sfdr rows of the table were rerun with it on the clone of the ci run of 1862db6 (the delay line as Magic extracts it). Before, with the schematic clock path and the earlier comparator, the delay_line crossings gave 14.03, 12.93 and 0.479 ps, 14.17, 12.92 and 0.498 ps, 11.07, 9.34 and 0.410 ps, and 11.12, 9.93 and 0.388 ps, and sfdr 61.8, 65.6, 80.1 and 77.9 dB. The capture bench holds no comparator and was not rerun.
 
-**SFDR fell to 35.6 dB at ss, 1.08 V, 0 C with bcs passives.** The gain dropped to 0.910 and the error followed the signal up to 7.3 mV. That run used the strobe that lasted until the next rising edge, whose late comparator reset also brought the slow corner down to 36.9 dB. With the strobe ending on the spine edge and the held common mode lifted (see the direct sampling path), the same crossing gives 61.8 dB (sfdr bench with benches/crossed.toml), so the late reset was the cause.
+**SFDR fell to 35.6 dB at ss, 1.08 V, 0 C with bcs passives.** The gain dropped to 0.910 and the error followed the signal up to 7.3 mV. That run used the strobe that lasted until the next rising edge, whose late comparator reset also brought the slow corner down to 36.9 dB. With the strobe ending on the spine edge and the held common mode lifted (see the direct sampling path), the same crossing gives 61.8 dB (sfdr bench with benches/crossed.toml), so the late reset was the cause. With the timed trim stop the same crossing reads 54.3 dB (see the comparator).
 
-The configuration is kept in benches/, because CI runs every configuration in signoff/ whole. Rerun with the post that checks the carrier bin, the crossing at ss, 1.08 V, 0 C with bcs passives reads 61.774 dB (sfdr bench with benches/crossed.toml).
+The configuration is kept in benches/, because CI runs every configuration in signoff/ whole. Rerun with the post that checks the carrier bin, the crossing at ss, 1.08 V, 0 C with bcs passives read 61.774 dB with the earlier comparator (sfdr bench with benches/crossed.toml).
 
 ## Clock path layout
 
