@@ -695,9 +695,9 @@ C {lab_pin.sym} -900 1040 0 0 {name=l132 lab=vss}
 T {longer switch sets the unit step} -900 670 0 0 0.2 0.2 {}
 T {driver per unit} -900 900 0 0 0.2 0.2 {}
 T {Each unit node follows its integration node through the pmos until unit_stop rises, a fixed delay after clk rises,} -900 1070 0 0 0.2 0.2 {}
-T {and after that only while its switch is enabled.} -900 1090 0 0 0.2 0.2 {}
-T {Stopping at a time rather than at a fixed voltage keeps the trim range nearly constant over supply,} -900 1110 0 0 0.2 0.2 {}
-T {because the offset forms later in the integration at a slow process.} -900 1130 0 0 0.2 0.2 {}
+T {or until the node falls to |Vthp|, and after that only while its switch is enabled.} -900 1090 0 0 0.2 0.2 {}
+T {The delay chain speeds up with the supply while the integration does not,} -900 1110 0 0 0.2 0.2 {}
+T {so the timed stop holds the trim range at a high supply, where a stop at |Vthp| alone lost it.} -900 1130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -700 1300 0 0 {name=MDP1 l=0.14u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -700 1500 0 0 {name=MDN1 l=0.14u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -680 1300 -680 1270 {}

@@ -435,7 +435,7 @@ Device evaluation takes 87 to 93% of every run's analysis time, and the matrix f
 |---|---|---|---|---|---|
 | clock_skew | 60 | 96.8 | 154.4, longest 3.2 | 133.8, longest 2.8 | coincident pairs (4.2 to 2.0 CPU min a sample); comparator replicas (197 to 151 s); merged netlist (151 to 84 s, not kept for its mismatch); trtol 50 and trap left out for 0.17 ps and up to 3.5 ps of error |
 | delay_line | 30 | 82.4, longest 15.0 | 113.6, longest 19.8 at fast, 0 C | 104.7, longest 18.6 at tt, 0 C | idle paths held and samplers dropped (13.2 to 7.5 to 9.4 CPU min); comparator replicas (15% less, strobe 1.8 ps later, not kept); merged netlist (1200 to 818 s, not kept); coarser grids moved the spans |
-| clockpath delay_line | 25 | 74.7, longest 12.9 | 68.9, longest 11.9 (merged netlist in both) | 77.9, longest 13.3 | clock path alone with kit-device loads (1154 to 1041 s); merged netlist; coarser grids moved the spans |
+| clockpath delay_line | 25 | 74.7, longest 12.9 | 68.9, longest 11.9 (merged netlist in every run) | 77.9, longest 13.3 | clock path alone with kit-device loads (1154 to 1041 s); merged netlist; coarser grids moved the spans |
 | top | 25 | 66.9, longest 24.6 at fast | 89.2, longest 32.6 at fast | 93.5, longest 34.2 at fast | 48 to 40 samples a channel; comparator replicas and trap (2573 to 1820 s at tt); merged netlist, not kept |
 | sfdr | 20 | 58.2, longest 21.0 at fast | 57.6, longest 20.6 at tt and fast | 60.6, longest 22.8 at fast | companion comparator replica; trap (1390 to 1054 s at slow); KLU |
 | reset_align | 15 | 38.0, longest 13.2 | 37.9, longest 12.9 | 39.3, longest 13.4 | free-running dividers apart, six reloads, each case ended at its last read, trap (1425 to 789 s at tt) |
